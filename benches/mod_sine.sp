@@ -1,0 +1,39 @@
+PEWMOD mod_sine: whole modulator on transistors, 250 Hz sine at -3 dBFS
+.include ../spice/pewmod.spice
+
+* -3 dBFS: 0.424 V peak differential, 0.212 V a side; 258 decisions after READY
+.param tclk=7.8125u tpd=10u fin=250 amp={0.7071 * 0.3} tstop={tpd + 100u + 262*tclk}
+
+vdd vdd 0 {vdd}
+
+vcm_s vcm_s 0 {vdd/2}
+rvcm vcm_s vcm 1k
+vrefp_s refp_s 0 {vdd/2 + 0.3}
+rrefp refp_s refp 1k
+vrefn_s refn_s 0 {vdd/2 - 0.3}
+rrefn refn_s refn 1k
+
+* the sine starts at its negative-going zero so the record spans a peak and a zero crossing
+vinp_s inp_s 0 sin({vdd/2} {amp} {fin} 0 0 90)
+rinp inp_s inp 1k
+vinn_s inn_s 0 sin({vdd/2} {amp} {fin} 0 0 270)
+rinn inn_s inn 1k
+
+vclk clk_s 0 pulse(0 {vdd} {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
+rclk clk_s clk 1k
+vpd pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
+rpd pd_s pd 1k
+
+xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
+cbs bs 0 20f
+cready ready 0 20f
+
+.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+
+.tran 20n {tstop}
+
+.control
+run
+wrdata mod_sine.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.endc
+.end

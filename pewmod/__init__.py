@@ -1,0 +1,1 @@
+"""PEWMOD measurement and model code: ramp estimator, bench post scripts, characterisation."""

@@ -1,0 +1,103 @@
+"""agree, transistor half: the whole modulator at +0.4 and -0.4 of full scale from READY.
+
+Runs the two polarities as two ngspice processes side by side, each on the run's models and cell netlists
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints dc_err_pct_fs for each: the triangular-weighted mean of
+the first 128 decisions after READY against the triangular-weighted input sampled at the same edges.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from pewmod import bitstream, waveform
+from pewmod.mod_sine_post import COLUMNS, decisions
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {"pos": 0.4, "neg": -0.4}
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
+
+DECK = """* PEWMOD agree, {name}: DC at {level:+.1f} of full scale
+.include "{header}"
+.include "{netlist}"
+.include "{top}"
+.param tclk=7.8125u tpd=10u level={level} tstop={{tpd + 100u + 134*tclk}}
+vdd vdd 0 {{vdd}}
+vcm_s vcm_s 0 {{vdd/2}}
+rvcm vcm_s vcm 1k
+vrefp_s refp_s 0 {{vdd/2 + 0.3}}
+rrefp refp_s refp 1k
+vrefn_s refn_s 0 {{vdd/2 - 0.3}}
+rrefn refn_s refn 1k
+vinp_s inp_s 0 {{vdd/2 + level*0.3}}
+rinp inp_s inp 1k
+vinn_s inn_s 0 {{vdd/2 - level*0.3}}
+rinn inn_s inn 1k
+vclk clk_s 0 pulse(0 {{vdd}} {{tclk/4}} 2n 2n {{tclk/2 - 2n}} {{tclk}})
+rclk clk_s clk 1k
+vpd pd_s 0 pwl(0 {{vdd}} {{tpd}} {{vdd}} {{tpd + 2n}} 0)
+rpd pd_s pd 1k
+xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
+cbs bs 0 20f
+cready ready 0 20f
+.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.tran 20n {{tstop}}
+.control
+run
+wrdata {name}.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.endc
+.end
+"""
+
+
+def write_decks(folder, header, netlist):
+    decks = {}
+    for name, level in LEVELS.items():
+        path = folder / f"agree_{name}.sp"
+        path.write_text(DECK.format(name=name, level=level, header=header, netlist=netlist,
+                                    top=ROOT / "spice" / "pewmod.spice"))
+        decks[name] = path
+    return decks
+
+
+def simulate(folder, decks):
+    running = {name: subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=open(folder / f"agree_{name}.log", "w"),
+                                      stderr=subprocess.STDOUT) for name, path in decks.items()}
+    for name, process in running.items():
+        code = process.wait()
+        text = (folder / f"agree_{name}.log").read_text(errors="replace")
+        if code != 0 or ERRORS.search(text):
+            found = ERRORS.search(text)
+            raise RuntimeError(f"ngspice failed on the {name} case (exit {code}): {found[0] if found else 'see its log'}")
+
+
+def figure(folder, name, vdd):
+    record = waveform.read_wrdata(folder / f"{name}.txt", COLUMNS)
+    bits, inputs, _, _ = decisions(record, vdd)
+    if len(bits) < bitstream.WINDOW:
+        raise ValueError(f"only {len(bits)} decisions after READY in the {name} case")
+    transistor = bitstream.weighted_mean(bits)
+    applied = bitstream.weighted_mean(inputs)
+    return transistor, applied
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    decks = write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    simulate(folder, decks)
+    for name in LEVELS:
+        transistor, applied = figure(folder, name, vdd)
+        error = 100.0 * abs(transistor - applied)
+        print(f"weighted_bits_{name} = {transistor:.5f}")
+        print(f"weighted_input_{name} = {applied:.5f}")
+        print(f"dc_err_{name}_pct_fs = {error:.4f}")
+        print(f"dc_err_pct_fs = {error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"agree: {error}")

@@ -1,0 +1,58 @@
+"""mod_sine post script: the bitstream against the input, both sampled at phi1d's falling edges.
+
+Prints track_err_pct_fs, the worst triangular-weighted error over every 128-decision window after READY,
+with the input delayed two clocks (the loop's STF is z^-2), and the v1/v2 peaks.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pewmod import bitstream, waveform
+
+COLUMNS = ["p1d", "inp", "inn", "bs", "ready", "v1p", "v1n", "v2p", "v2n"]
+FULL_SCALE = 0.6
+
+
+def decisions(record, vdd):
+    """(bits, inputs over full scale, sample times) at each phi1d falling edge after READY."""
+    half = vdd / 2
+    time, ready = record["ready"]
+    rises = waveform.crossings(time, ready, half, rising=True)
+    if not len(rises):
+        raise ValueError("READY never rose")
+    edges = waveform.crossings(*record["p1d"], half, rising=False)
+    edges = edges[edges > rises[0]]
+    bits = np.where(waveform.sample(*record["bs"], edges) > half, 1.0, -1.0)
+    inputs = (waveform.sample(*record["inp"], edges) - waveform.sample(*record["inn"], edges)) / FULL_SCALE
+    return bits, inputs, edges, rises[0]
+
+
+def peaks_mv(record, start):
+    time, plus = record["v1p"]
+    keep = time > start
+    v1 = plus - record["v1n"][1]
+    v2 = record["v2p"][1] - record["v2n"][1]
+    return 1e3 * np.max(np.abs(v1[keep])), 1e3 * np.max(np.abs(v2[keep]))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = waveform.read_wrdata(folder / "mod_sine.txt", COLUMNS)
+    bits, inputs, _, ready = decisions(record, vdd)
+    error = bitstream.track_error_pct_fs(bits, inputs)
+    v1_peak, v2_peak = peaks_mv(record, ready)
+    print(f"decisions = {len(bits)}")
+    print(f"track_err_pct_fs = {error:.4f}")
+    print(f"v1_peak_mv = {v1_peak:.1f}")
+    print(f"v2_peak_mv = {v2_peak:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError) as error:
+        sys.exit(f"mod_sine post: {error}")
