@@ -1,0 +1,350 @@
+* ota2_loop: second integrator loop gain by Tian injection, integrating and hold phases, comp as load
+
+.param tper=7.8125u tgap=20n tedge=2n
+.param mode=0 rtie=1e15 ktie=100
+.param vt_sump=0.6 vt_sumn=0.6 vt_cmc=0.9 vt_v2p=0.6 vt_v2n=0.6
+
+* phase levels: mode 0 switches from reset, mode 1 holds phi2 with y = 1, mode 2 holds phi1
+.param sw={mode==0} s_p1={mode==2} s_p2={mode==1} s_dp={mode==1} s_dn=0
+
+* supplies, references and a zero first-integrator output, each through 1 kOhm
+Vdd vdd 0 {vdd}
+Vcm vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 1k
+Vrefp refp_s 0 {vdd/2+0.3}
+Rrefp refp_s refp 1k
+Vrefn refn_s 0 {vdd/2-0.3}
+Rrefn refn_s refn 1k
+Vinp inp_s 0 {vdd/2}
+Rinp inp_s inp 1k
+Vinn inn_s 0 {vdd/2}
+Rinn inn_s inn 1k
+Ib2 vdd ib2 100n
+
+* phases with 2 ns edges through 1 kOhm; DP in even clocks, DN in odd ones; reset for four clocks;
+* the comparator clock evaluates in phi1
+Vp1 p1_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+Vp1b p1b_s 0 pulse({sw ? vdd : (1-s_p1)*vdd} {sw ? 0 : (1-s_p1)*vdd} {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+Vp1d p1d_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} {tgap} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
+Vp1db p1db_s 0 pulse({sw ? vdd : (1-s_p1)*vdd} {sw ? 0 : (1-s_p1)*vdd} {tgap} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
+Vp2 p2_s 0 pulse({sw ? 0 : s_p2*vdd} {sw ? vdd : s_p2*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+Vp2b p2b_s 0 pulse({sw ? vdd : (1-s_p2)*vdd} {sw ? 0 : (1-s_p2)*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+Vdp dp_s 0 pulse({sw ? 0 : s_dp*vdd} {sw ? vdd : s_dp*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
+Vdpb dpb_s 0 pulse({sw ? vdd : (1-s_dp)*vdd} {sw ? 0 : (1-s_dp)*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
+Vdn dn_s 0 pulse({sw ? 0 : s_dn*vdd} {sw ? vdd : s_dn*vdd} {3*tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
+Vdnb dnb_s 0 pulse({sw ? vdd : (1-s_dn)*vdd} {sw ? 0 : (1-s_dn)*vdd} {3*tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
+Vrst rst_s 0 pwl(0 {sw*vdd} {4*tper} {sw*vdd} {4*tper+tedge} 0)
+Vrstb rstb_s 0 pwl(0 {(1-sw)*vdd} {4*tper} {(1-sw)*vdd} {4*tper+tedge} {vdd})
+Rp1 p1_s p1 1k
+Rp1b p1b_s p1b 1k
+Rp1d p1d_s p1d 1k
+Rp1db p1db_s p1db 1k
+Rp2 p2_s p2 1k
+Rp2b p2b_s p2b 1k
+Rdp dp_s dp 1k
+Rdpb dpb_s dpb 1k
+Rdn dn_s dn 1k
+Rdnb dnb_s dnb 1k
+Rrst rst_s rst 1k
+Rrstb rstb_s rstb 1k
+Vck ck_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Rck ck_s ck 1k
+
+* second integrator; the loop is broken between OUTP/OUTN (v2p/v2n) and FBP/FBN (f2p/f2n)
+Xdut vdd 0 inp inn refp refn vcm ib2 p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2n f2p f2n sump sumn cmc integ2
+Vzp f2p v2p dc 0 ac 0
+Vzn f2n v2n dc 0 ac 0 180
+Izp 0 f2p dc 0 ac 0
+Izn 0 f2n dc 0 ac 0 180
+
+* comparator as load, enabled; its outputs see about a gate each
+Xcomp vdd 0 vdd v2p v2n ck q qb comp
+Cq q 0 5f
+Cqb qb 0 5f
+
+* Capacitor-only nodes are tied through 1 GOhm to their switched steady state for .op, .ac and .dc and left
+* open in the transient. The ties also stand in for the DC paths that the switching closes: the summing
+* nodes' difference follows the output difference, CMC follows the output common mode and the summing
+* nodes' common mode is held at its own steady state (gain ktie), so that junction leakage and gmin into
+* 1 GOhm cannot move the high-gain operating point. Against the node capacitance the ties act below a
+* few kHz; a tenfold smaller ktie moves the margins by less than half a degree.
+Vdm vdm 0 0
+Btsp tsp 0 V={vt_sump}+(v(f2p)-v(f2n)-{vt_v2p}+{vt_v2n})/2+{ktie}*({vt_sump}+{vt_sumn}-v(sump)-v(sumn))/2+v(vdm)/2
+Btsn tsn 0 V={vt_sumn}-(v(f2p)-v(f2n)-{vt_v2p}+{vt_v2n})/2+{ktie}*({vt_sump}+{vt_sumn}-v(sump)-v(sumn))/2-v(vdm)/2
+Btcmc tcmc 0 V={vt_cmc}+{ktie}*(v(f2p)+v(f2n)-{vt_v2p}-{vt_v2n})/2
+Rtsp sump tsp {rtie}
+Rtsn sumn tsn {rtie}
+Rtcmc cmc tcmc {rtie}
+
+.control
+save v(v2p) v(v2n) v(f2p) v(f2n) v(sump) v(sumn) v(cmc) i(vzp) i(vzn)
+
+* switching transient; snapshots late in a phi2 with y = 1 and in the phi1 after it
+tran 100n 58.6u
+foreach node sump sumn cmc v2p v2n
+  let snap_int = -1
+  let snap_hold = -1
+  meas tran snap_int find v($node) at=54.5875u
+  meas tran snap_hold find v($node) at=58.49375u
+  if snap_int < 0
+    echo "ERROR: no integrating-phase snapshot of $node"
+    quit 1
+  end
+  if snap_hold < 0
+    echo "ERROR: no hold-phase snapshot of $node"
+    quit 1
+  end
+  set int_$node = "$&snap_int"
+  set hold_$node = "$&snap_hold"
+end
+
+* integrating phase held: P2 and DP on
+alterparam mode=1
+alterparam rtie=1e9
+alterparam vt_sump=$int_sump
+alterparam vt_sumn=$int_sumn
+alterparam vt_cmc=$int_cmc
+alterparam vt_v2p=$int_v2p
+alterparam vt_v2n=$int_v2n
+reset
+op
+let sump_op_mv = 1000*v(sump)
+let sumn_op_mv = 1000*v(sumn)
+let cmc_op_mv = 1000*v(cmc)
+let v2_op_mv = 1000*(v(v2p)-v(v2n))
+let v2cm_op_mv = 500*(v(v2p)+v(v2n))
+let sump_tran_mv = 1000*$int_sump
+let sumn_tran_mv = 1000*$int_sumn
+let cmc_tran_mv = 1000*$int_cmc
+let v2_tran_mv = 1000*($int_v2p - $int_v2n)
+let v2cm_tran_mv = 500*($int_v2p + $int_v2n)
+echo "sump_tran_mv = $&sump_tran_mv"
+echo "sump_op_mv = $&sump_op_mv"
+echo "sumn_tran_mv = $&sumn_tran_mv"
+echo "sumn_op_mv = $&sumn_op_mv"
+echo "cmc_tran_mv = $&cmc_tran_mv"
+echo "cmc_op_mv = $&cmc_op_mv"
+echo "v2_tran_mv = $&v2_tran_mv"
+echo "v2_op_mv = $&v2_op_mv"
+echo "v2cm_tran_mv = $&v2cm_tran_mv"
+echo "v2cm_op_mv = $&v2cm_op_mv"
+
+* differential loop, voltage then current injection; the OTA's own gain is output over summing nodes
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+ac dec 20 1 1g
+let tv = -(v(v2p)-v(v2n))/(v(f2p)-v(f2n))
+let aol_db = db((v(v2p)-v(v2n))/(v(sump)-v(sumn)))
+let aol_1hz_db = -1e30
+meas ac aol_1hz_db find aol_db at=1
+if aol_1hz_db < -1e29
+  echo "ERROR: no open-loop gain"
+  quit 1
+end
+let gain_db = aol_1hz_db
+echo "gain_db = $&gain_db"
+set vplot = $curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=0.5
+alter izn acmag=0.5
+ac dec 20 1 1g
+let ia = i(vzp)-i(vzn)
+let ti = ia/(1-ia)
+let loop = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let f_pm = -1
+let ph_pm = 1e30
+meas ac f_pm when loop_db=0
+meas ac ph_pm find loop_ph when loop_db=0
+if f_pm < 0
+  echo "ERROR: integrating phase, no unity crossing"
+  quit 1
+end
+if ph_pm > 1e29
+  echo "ERROR: integrating phase, no phase at the crossing"
+  quit 1
+end
+let pm_deg = 180+ph_pm
+let pm_deg = pm_deg-360*floor((pm_deg+180)/360)
+let pm_ugf_khz = f_pm/1000
+echo "pm_deg = $&pm_deg"
+echo "pm_ugf_khz = $&pm_ugf_khz"
+
+* common-mode loop through the CMFB
+alter izp acmag=0
+alter izn acmag=0
+alter vzn acphase=0
+alter izn acphase=0
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+ac dec 20 1 1g
+let tv = -(v(v2p)+v(v2n))/(v(f2p)+v(f2n))
+set vplot = $curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=0.5
+alter izn acmag=0.5
+ac dec 20 1 1g
+let ia = i(vzp)+i(vzn)
+let ti = ia/(1-ia)
+let loop = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let f_cm = -1
+let ph_cm = 1e30
+meas ac f_cm when loop_db=0
+meas ac ph_cm find loop_ph when loop_db=0
+if f_cm < 0
+  echo "ERROR: integrating phase CM, no unity crossing"
+  quit 1
+end
+if ph_cm > 1e29
+  echo "ERROR: integrating phase CM, no phase at the crossing"
+  quit 1
+end
+let cm_pm_int_deg = 180+ph_cm
+let cm_pm_int_deg = cm_pm_int_deg-360*floor((cm_pm_int_deg+180)/360)
+let cm_ugf_int_khz = f_cm/1000
+echo "cm_pm_int_deg = $&cm_pm_int_deg"
+echo "cm_ugf_int_khz = $&cm_ugf_int_khz"
+set cm_int = "$&cm_pm_int_deg"
+
+* Output range: the output is swept through the DM tie (out = v2 - vdm) and the OTA's
+* incremental gain d(out)/d(summing nodes) is read; the range ends where it has fallen by 6 dB.
+dc vdm -1.3 1.3 5m
+let vo = v(v2p)-v(v2n)
+let gdc = deriv(vo)/deriv(v(sumn)-v(sump))
+let gpeak = vecmax(gdc)
+let ghalf = gpeak/2
+let vo_hi = 1e30
+let vo_lo = 1e30
+meas dc vo_hi find vo when gdc=$&ghalf rise=1
+meas dc vo_lo find vo when gdc=$&ghalf fall=last
+if vo_hi > 1e29
+  echo "ERROR: output range, upper end not found"
+  quit 1
+end
+if vo_lo > 1e29
+  echo "ERROR: output range, lower end not found"
+  quit 1
+end
+let out_range_mv = 1000*vo_hi
+if abs(vo_lo) < vo_hi
+  let out_range_mv = -1000*vo_lo
+end
+let out_hi_mv = 1000*vo_hi
+let out_lo_mv = 1000*vo_lo
+let gain_dc_peak_db = db(gpeak)
+echo "out_range_mv = $&out_range_mv"
+echo "out_hi_mv = $&out_hi_mv"
+echo "out_lo_mv = $&out_lo_mv"
+echo "gain_dc_peak_db = $&gain_dc_peak_db"
+
+* hold phase held: P1 and P1D on, OTA2 drives the comparator, which evaluates
+alterparam mode=2
+alterparam vt_sump=$hold_sump
+alterparam vt_sumn=$hold_sumn
+alterparam vt_cmc=$hold_cmc
+alterparam vt_v2p=$hold_v2p
+alterparam vt_v2n=$hold_v2n
+reset
+op
+let sump_op_mv = 1000*v(sump)
+let cmc_op_mv = 1000*v(cmc)
+let v2_op_mv = 1000*(v(v2p)-v(v2n))
+let v2cm_op_mv = 500*(v(v2p)+v(v2n))
+let sump_tran_mv = 1000*$hold_sump
+let cmc_tran_mv = 1000*$hold_cmc
+let v2_tran_mv = 1000*($hold_v2p - $hold_v2n)
+let v2cm_tran_mv = 500*($hold_v2p + $hold_v2n)
+echo "sump_tran_hold_mv = $&sump_tran_mv"
+echo "sump_op_hold_mv = $&sump_op_mv"
+echo "cmc_tran_hold_mv = $&cmc_tran_mv"
+echo "cmc_op_hold_mv = $&cmc_op_mv"
+echo "v2_tran_hold_mv = $&v2_tran_mv"
+echo "v2_op_hold_mv = $&v2_op_mv"
+echo "v2cm_tran_hold_mv = $&v2cm_tran_mv"
+echo "v2cm_op_hold_mv = $&v2cm_op_mv"
+
+* differential loop in the hold phase
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+ac dec 20 1 1g
+let tv = -(v(v2p)-v(v2n))/(v(f2p)-v(f2n))
+set vplot = $curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=0.5
+alter izn acmag=0.5
+ac dec 20 1 1g
+let ia = i(vzp)-i(vzn)
+let ti = ia/(1-ia)
+let loop = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let f_pm = -1
+let ph_pm = 1e30
+meas ac f_pm when loop_db=0
+meas ac ph_pm find loop_ph when loop_db=0
+if f_pm < 0
+  echo "ERROR: hold phase, no unity crossing"
+  quit 1
+end
+if ph_pm > 1e29
+  echo "ERROR: hold phase, no phase at the crossing"
+  quit 1
+end
+let pm_hold_deg = 180+ph_pm
+let pm_hold_deg = pm_hold_deg-360*floor((pm_hold_deg+180)/360)
+let pm_hold_ugf_khz = f_pm/1000
+echo "pm_hold_deg = $&pm_hold_deg"
+echo "pm_hold_ugf_khz = $&pm_hold_ugf_khz"
+
+* common-mode loop in the hold phase, where the refresh capacitors join the outputs
+alter izp acmag=0
+alter izn acmag=0
+alter vzn acphase=0
+alter izn acphase=0
+alter vzp acmag=0.5
+alter vzn acmag=0.5
+ac dec 20 1 1g
+let tv = -(v(v2p)+v(v2n))/(v(f2p)+v(f2n))
+set vplot = $curplot
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=0.5
+alter izn acmag=0.5
+ac dec 20 1 1g
+let ia = i(vzp)+i(vzn)
+let ti = ia/(1-ia)
+let loop = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let f_cm = -1
+let ph_cm = 1e30
+meas ac f_cm when loop_db=0
+meas ac ph_cm find loop_ph when loop_db=0
+if f_cm < 0
+  echo "ERROR: hold phase CM, no unity crossing"
+  quit 1
+end
+if ph_cm > 1e29
+  echo "ERROR: hold phase CM, no phase at the crossing"
+  quit 1
+end
+let cm_pm_hold_deg = 180+ph_cm
+let cm_pm_hold_deg = cm_pm_hold_deg-360*floor((cm_pm_hold_deg+180)/360)
+let cm_ugf_hold_khz = f_cm/1000
+echo "cm_pm_hold_deg = $&cm_pm_hold_deg"
+echo "cm_ugf_hold_khz = $&cm_ugf_hold_khz"
+
+* the CMFB margin is the worse of the two phases
+let cm_pm_deg = $cm_int
+if cm_pm_hold_deg < cm_pm_deg
+  let cm_pm_deg = cm_pm_hold_deg
+end
+echo "cm_pm_deg = $&cm_pm_deg"
+.endc
+.end
