@@ -8,7 +8,7 @@ T {beta multiplier, weak inversion: I = n Ut ln(8) / R, 100 nA a branch} -40 -82
 T {PMOS unit 2u/4u: long L for output resistance and low leakage} -40 -790 0 0 0.2 0.2 {}
 T {NMOS unit 4u/2u: weak inversion at 100 nA; MN2 is eight units} -40 -770 0 0 0.2 0.2 {}
 T {MNS opens MN2's branch in power-down: without it the core leaks about 57 nA at ff} 460 -520 0 0 0.2 0.2 {}
-T {R = 8 x 176u/0.5u rppd, about 700 kOhm} 780 60 0 0 0.2 0.2 {}
+T {R: one rppd, 0.5u wide, eight 176u legs (b = 7), about 700 kOhm; one device rather than eight in series, because the series chain stalled whole-circuit transients} 780 60 0 0 0.2 0.2 {}
 T {outputs: IB1 two units, IB2 one unit} 1200 -820 0 0 0.25 0.25 {}
 T {start-up: MS feeds NG until a core copy has charged Z} 1700 -820 0 0 0.25 0.25 {}
 T {MSE 0.15/8: enable, and a limit on the kick} 1860 -740 0 0 0.2 0.2 {}
@@ -57,30 +57,9 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l18 lab=NG}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l19 lab=S2}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l20 lab=VSS}
 
-C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R1 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R1 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 800 -280 0 0 {name=l21 lab=S2}
-C {devices/lab_pin.sym} 800 -220 0 0 {name=l22 lab=RA}
-C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=R2 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -280 0 0 {name=l23 lab=RA}
-C {devices/lab_pin.sym} 900 -220 0 0 {name=l24 lab=RB}
-C {sg13g2_pr/rppd.sym} 1000 -250 0 0 {name=R3 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 -280 0 0 {name=l25 lab=RB}
-C {devices/lab_pin.sym} 1000 -220 0 0 {name=l26 lab=RC}
-C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R4 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 -280 0 0 {name=l27 lab=RC}
-C {devices/lab_pin.sym} 1100 -220 0 0 {name=l28 lab=RD}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R5 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l29 lab=RD}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l30 lab=RE}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R6 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l31 lab=RE}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l32 lab=RF}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R7 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l33 lab=RF}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l34 lab=RG}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R8 w=0.5e-6 l=176e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l35 lab=RG}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 800 -220 0 0 {name=l22 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=MPO1 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -630 0 1 {name=l37 lab=VDD}

@@ -23,3 +23,50 @@ long PMOS to limit the crowbar current while BOK moves.
 With 2.6 um delay capacitors the gap was 10.4 ns at ff_1v32_70c, and with 3 um capacitors 10.5 ns at ff,
 1.32 V and 0 C, just above the 10 ns the architecture asks for (scratch deck, 40 fF of switch gates on
 each phase). Capacitors of 3.4 um give 14.9 ns and 12.5 ns.
+
+## integ1: input pair wired to the wrong folding nodes
+The pair device driven by SUMP drained into the wrong folding node, which made the OTA non-inverting
+in the integrator loop and sent the output to a rail in the first transient. The device driven by SUMP
+now drains into FP.
+
+## integ1: tail mirror error starved the folded branch
+NMOS gm/gds in this kit is only 20 to 60, even at L = 8 um, so the tail mirror ran 15 to 60% high and
+left 45 nA in the folded branch at ff_1v32_70c. The CMFB now acts on the PMOS sources, which absorb the
+tail error, and the NMOS cascodes and sinks are 8 um long.
+
+## integ1: slewing missed 0.05% settling at the slow corner
+The first cut slewed the full DAC charge (0.5 pC) through a 160 nA branch and took 3 us at ss_1v08_0c,
+against a 3.9 us phase. The branch is now 320 nA with a tail 20% larger, at 1.90 uA in all.
+
+## integ1: an RST switch to VCM drew 76 nA from VCM in power-down
+Holding the outputs at VCM through an RST switch drew 76 nA from VCM at ff_1v32_70c through the leaky
+long-L NMOS stack. The summing nodes and outputs now reach VCM only through switches that a phase also
+closes.
+
+## integ1: gate leakage turned the PMOS sources on in power-down
+Gate leakage from the PMOS current sources to their drains pulled VBP down and turned the sources on,
+19 nA at ff_1v32_70c. A weak keeper gated by the phases and RSTB holds CMC and VBP at VDD when no phase
+runs (10.9 nA).
+
+## integ1: narrow bias fingers and wide PMOS fingers
+Bias-leg fingers of 0.15 um carried 70% of a 0.3 um finger's current, which put the OTA at 3.9 uA; the
+fingers are 0.3 um again. The kit's PMOS model shifts threshold for single fingers wider than about
+12 um (Vsg up 0.15 V at 48 um), so fingers are kept at 10 um or less, and the script that types out the
+integrator schematics refuses a wider one.
+
+## ota1_loop: a plain 1 GOhm tie gave a false operating point
+Tying SUMP, SUMN and CMC through 1 GOhm to fixed values let gmin and junction leakage move the summing
+nodes by 20 mV, and the output common mode railed at 34 mV. Each tie source now also follows the output's
+departure from its transient value (gain 1 on the differential, 100 on CMC and the summing-node common
+mode), standing in for the DC paths that the switching closes.
+
+## integ1: reset too weak at the slow corner
+With reset held only through the switches, the output common mode sat 11 mV off when RST fell at
+ss_1v08_0c. The reset switches are 1 um wide, and the tail-to-source ratio is balanced at ss.
+
+## bias: a chain of eight rppd resistors stalled whole-circuit transients
+Every transient of the whole modulator stopped with 'timestep too small' at some phase edge, at times
+that moved with the tolerances and the step size, and the same deck without the bias (ideal current
+sources) ran through. With the eight rppd segments replaced by ideal resistors the reduced deck ran
+through as well, and so it did with one rppd of the same length drawn with seven bends (b = 7). The bias
+now uses that single device, which has the same resistance within 0.4%.
