@@ -24,6 +24,10 @@ build/xschem/%.spice: xschem/%.sch $(SUBSHEETS)
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# integ1 and integ2 are typed out by a script from its device lists
+xschem/integ1.sch xschem/integ2.sch &: xschem/integ_sch.py
+	$(PYTHON) xschem/integ_sch.py xschem
+
 seq: build/seq/seq.spice
 
 SYNTH := read_slang rtl/pewmod_seq.sv; hierarchy -check -top pewmod_seq; synth -top pewmod_seq -flatten; \

@@ -30,10 +30,15 @@ cready ready 0 20f
 
 .save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 
-.tran 20n {tstop}
+* Whole-circuit runs take reltol=1e-3 with steps of at most 200 ns. Longer steps let slow OTA nodes
+* move far in one step before a clock edge, and the run then stopped there with 'timestep too small'.
+.options reltol=1e-3
+
+.tran 200n {tstop}
 
 .control
 run
+rusage trantime tranpoints
 wrdata mod_sine.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 .endc
 .end

@@ -41,10 +41,15 @@ cready ready 0 20f
 .save vdd#branch vibias#branch viseq#branch viclk#branch viint1#branch viint2#branch vicomp#branch
 .save vib1#branch vib2#branch vrefp_s#branch vrefn_s#branch vcm_s#branch vinp_s#branch vinn_s#branch
 
-.tran 20n {tstop}
+* Whole-circuit runs take reltol=1e-3 with steps of at most 200 ns. Longer steps let slow OTA nodes
+* move far in one step before a clock edge, and the run then stopped there with 'timestep too small'.
+.options reltol=1e-3
+
+.tran 200n {tstop}
 
 .control
 run
+rusage trantime tranpoints
 let tclk = 7.8125e-6
 meas tran vdd_v find v(vdd) at=1e-6
 let half = vdd_v / 2
@@ -127,18 +132,22 @@ let bok_us = 1e6 * (t_bok - t_pd)
 echo "bok_us = $&bok_us"
 echo "bias_err_pct = $&bias_err"
 echo "cm_err_mv = $&cm_err"
+let x = 1e9 * ib1_ready
+echo "ib1_ready_na = $&x"
+let x = 1e9 * ib1_final
+echo "ib1_final_na = $&x"
 
-let x = -1e9 * ipd_bias
+let x = 1e9 * ipd_bias
 echo "ipd_bias_na = $&x"
-let x = -1e9 * ipd_seq
+let x = 1e9 * ipd_seq
 echo "ipd_seq_na = $&x"
-let x = -1e9 * ipd_clk
+let x = 1e9 * ipd_clk
 echo "ipd_clkgen_na = $&x"
-let x = -1e9 * ipd_int1
+let x = 1e9 * ipd_int1
 echo "ipd_integ1_na = $&x"
-let x = -1e9 * ipd_int2
+let x = 1e9 * ipd_int2
 echo "ipd_integ2_na = $&x"
-let x = -1e9 * ipd_comp
+let x = 1e9 * ipd_comp
 echo "ipd_comp_na = $&x"
 let x = 1e9 * max(abs(ipd_refp), abs(ipd_refn))
 echo "ipd_ref_na = $&x"
@@ -151,35 +160,36 @@ echo "bs_pd_mv = $&x"
 let x = 1000 * ready_pd
 echo "ready_pd_mv = $&x"
 
-let x = -1e6 * iconv_bias * vdd_v
+let x = 1e6 * iconv_bias * vdd_v
 echo "power_bias_uw = $&x"
-let x = -1e6 * iconv_seq * vdd_v
+let x = 1e6 * iconv_seq * vdd_v
 echo "power_seq_uw = $&x"
-let x = -1e6 * iconv_clk * vdd_v
+let x = 1e6 * iconv_clk * vdd_v
 echo "power_clkgen_uw = $&x"
-let x = -1e6 * iconv_int1 * vdd_v
+let x = 1e6 * iconv_int1 * vdd_v
 echo "power_integ1_uw = $&x"
-let x = -1e6 * iconv_int2 * vdd_v
+let x = 1e6 * iconv_int2 * vdd_v
 echo "power_integ2_uw = $&x"
-let x = -1e6 * iconv_comp * vdd_v
+let x = 1e6 * iconv_comp * vdd_v
 echo "power_comp_uw = $&x"
 let x = 1e9 * abs(iconv_refp)
 echo "iref_conv_na = $&x"
 let x = 1e3 * max(abs(v1_max), abs(v1_min))
-echo "v1_peak_mv = $&x"
+echo "v1_spike_mv = $&x"
 let x = 1e3 * max(abs(v2_max), abs(v2_min))
-echo "v2_peak_mv = $&x"
+echo "v2_spike_mv = $&x"
 
 * second case: the supply ramps from zero with PD already low; READY must stay low until the
 * counted wake-up from BOK has ended
-alter @vdd[pwl] = [ 0 0 20e-6 $&vdd_v ]
+set vdd_s = "$&vdd_v"
+set half_s = "$&half"
+alter @vdd[pwl] = [ 0 0 20e-6 $vdd_s ]
 alter @vpd[pwl] = [ 0 0 1 0 ]
-tran 20n 130e-6
-let half = vdd_v / 2
-meas tran r_bok when v(xdut.bok)=half rise=1
-let early_end = r_bok + 4.5 * tclk
+tran 200n 130e-6
+meas tran r_bok when v(xdut.bok)=$half_s rise=1
+let early_end = r_bok + 4.5 * 7.8125e-6
 meas tran r_early max v(ready) from=1e-9 to=$&early_end
-meas tran r_ready when v(ready)=half rise=1
+meas tran r_ready when v(ready)=$half_s rise=1
 let x = 1000 * r_early
 echo "ramp_ready_early_mv = $&x"
 let x = 1e6 * r_ready

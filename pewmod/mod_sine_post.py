@@ -5,6 +5,7 @@ with the input delayed two clocks (the loop's STF is z^-2), and the v1/v2 peaks.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from pewmod import bitstream, waveform
 
 COLUMNS = ["p1d", "inp", "inn", "bs", "ready", "v1p", "v1n", "v2p", "v2n"]
 FULL_SCALE = 0.6
+CLOCK_PERIOD = 1 / 128e3
 
 
 def decisions(record, vdd):
@@ -49,6 +51,12 @@ def main():
     print(f"track_err_pct_fs = {error:.4f}")
     print(f"v1_peak_mv = {v1_peak:.1f}")
     print(f"v2_peak_mv = {v2_peak:.1f}")
+    log = folder / "run.log"
+    if log.is_file():
+        seconds = re.findall(r"Transient analysis time = (\S+)", log.read_text(errors="replace"))
+        if seconds:
+            clocks = record["ready"][0][-1] / CLOCK_PERIOD
+            print(f"cpu_s_per_clock = {float(seconds[-1]) / clocks:.3f}")
 
 
 if __name__ == "__main__":

@@ -10,8 +10,10 @@ xs VDD VDD VDD VDD VDD VDD VSS CLK PD INP INN REFP REFN VCM BS READY IB1 IB1 IB2
 .subckt pewmod_blocks VDDBIAS VDDSEQ VDDCLK VDDINT1 VDDINT2 VDDCOMP VSS CLK PD INP INN REFP REFN VCM BS READY
 + IB1OUT IB1IN IB2OUT IB2IN
 
-* sequencer and bias
-xseq CLK PD BOK EN RST RSTB READY VDDSEQ VSS seq
+* sequencer and bias; the sequencer takes CLK through a buffer of its own, so that the six flops do not
+* load the clock at clkgen's first gate
+xseqck CLKSEQ CLK VDDSEQ VSS sg13g2_buf_1
+xseq CLKSEQ PD BOK EN RST RSTB READY VDDSEQ VSS seq
 xbias VDDBIAS VSS EN IB1OUT IB2OUT BOK bias
 
 * phases
