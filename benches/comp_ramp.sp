@@ -1,0 +1,176 @@
+comp_ramp: comparator noise by the ramp method, sigma sized from .noise, clocked by clkgen
+
+.param vcm = {vdd/2}
+.param period = 7.8125u
+.param levels = 50
+.param passes = 4
+.param warmup = 2
+* set from the control section
+.param sigma_inj = 0
+.param offset = 0
+.param span = 0
+.param rhold = 1e15
+.param clock_dc = 0
+
+.csparam period = {period}
+.csparam levels = {levels}
+.csparam passes = {passes}
+.csparam warmup = {warmup}
+.csparam vdd_v = {vdd}
+
+vdd vdd 0 {vdd}
+
+* clock and enable, 1 kOhm and 2 ns edges; ngspice takes the DC values for every operating point, so
+* they start low and are raised only for the .noise point (CLK high: phi1, CK high)
+vclk clkr 0 dc {clock_dc} pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+rclk clkr clk 1k
+ven enr 0 dc {clock_dc} pwl(0 0 {period/4} 0 {period/4+2n} {vdd})
+ren enr en 1k
+* wires from the clock input and from seq; without them these nodes are a few fF behind 1 kOhm, and
+* ngspice has stopped there with "timestep too small"
+xwclk clk 0 cparasitic c=10f
+xwen en 0 cparasitic c=10f
+
+xclk vdd 0 clk en q p1 p1b p1d p1db p2 p2b dp dpb dn dnb ckc clkgen
+xdut vdd 0 en inp inn ckc q qb comp
+
+* triangle ramp, one level per decision; its corners fall in mid-phi1, clear of every clock edge, so
+* decision j of a rising ramp sees offset - span/2 + (j + 3/4) span/levels and of a falling one
+* offset + span/2 - (j + 3/4) span/levels (CKC's 20 ns lag moves that by 0.3% of a step)
+vramp ramp 0 dc {offset-span/2} pwl(0 {offset-span/2} {levels*period} {offset+span/2} {2*levels*period} {offset-span/2}) r=0 td={(warmup-0.25)*period}
+* noise steps in mid-phi2, one fresh sample per decision
+vnoise sum ramp dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
+vcm cm 0 {vcm}
+ep inpx cm sum 0 0.5
+en innx cm sum 0 -0.5
+rp inpx inp 1k
+rn innx inn 1k
+
+* .noise point: the regenerative pair's outputs held at precharge through 1 Ohm, whose drop is the
+* output; open in a transient
+rhp vdd xdut.oip {rhold} noisy=0
+rhn vdd xdut.oin {rhold} noisy=0
+
+* PMOS threshold at 0.1 uA W/L, regenerative pair's length; ten fingers average out mismatch
+xvt vt vt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=10 m=1
+ivt vt 0 {0.1u*5/0.13}
+
+.control
+set noaskquit
+let half_vdd = vdd_v / 2
+let t_short = 2 * period
+let t_search = 0.75 * period
+
+* integration time: from CK's rise through VDD/2 to the outputs' mean falling one PMOS threshold
+* below VDD, when the regenerative PMOS start to conduct; second decision, zero differential input
+save v(ckc) v(xdut.oip) v(xdut.oin) v(vt)
+tran 10n $&t_short
+let vtp = vdd_v - v(vt)[0]
+let end_level = vdd_v - vtp
+let outputs = (v(xdut.oip) + v(xdut.oin)) / 2
+let t_rise = -1
+let t_end = -1
+meas tran t_rise when v(ckc)=$&half_vdd rise=2
+meas tran t_end when outputs=$&end_level fall=2
+let t_int = t_end - t_rise
+if (t_rise < 0) or (t_end < 0) or (t_int <= 0)
+  echo "comp_ramp: no integration time (CK rise $&t_rise, end $&t_end)"
+  quit 1
+end
+set t_int = "$&t_int"
+
+* input-referred noise at the integration point, from 1 kHz (about one ramp pass) to 1/(2 t_int)
+setplot const
+let noise_bw = 1 / (2 * $t_int)
+alterparam rhold = 1
+alterparam clock_dc = $&vdd_v
+reset
+noise v(xdut.oip,xdut.oin) vnoise dec 20 1k $&noise_bw
+setplot noise2
+let sigma = inoise_total
+if sigma <= 0
+  echo "comp_ramp: no input-referred noise"
+  quit 1
+end
+set sigma = "$&sigma"
+
+* offset: bisection on a DC input, noiseless, first decision after EN rises
+setplot const
+let low = -60m
+let high = 60m
+let step_count = 0
+dowhile step_count < 13
+  let middle = (low + high) / 2
+  alterparam rhold = 1e15
+  alterparam clock_dc = 0
+  alterparam offset = $&middle
+  reset
+  save v(q)
+  tran 10n $&t_search
+  let decided = v(q)[length(v(q)) - 1]
+  set decided = "$&decided"
+  setplot const
+  if $decided > half_vdd
+    let high = middle
+  else
+    let low = middle
+  end
+  let step_count = step_count + 1
+end
+let offset_found = (low + high) / 2
+if abs(offset_found) > 59m
+  echo "comp_ramp: offset outside +-60 mV"
+  quit 1
+end
+
+* ramp of +-5 sigma about the offset in steps of sigma/5, both directions, with the noise injected
+let span_v = 10 * $sigma
+let decisions = 2 * levels * passes
+let t_first = (warmup + 0.75) * period
+let t_last = t_first + (decisions - 1) * period
+alterparam rhold = 1e15
+alterparam clock_dc = 0
+alterparam offset = $&offset_found
+alterparam span = $&span_v
+alterparam sigma_inj = $sigma
+reset
+save v(q)
+tran $&period $&t_last $&t_first
+let t_reached = time[length(time) - 1]
+if t_reached < t_last * 0.999999
+  echo "comp_ramp: the ramp transient stopped at $&t_reached s"
+  quit 1
+end
+linearize v(q)
+let sampled = length(v(q))
+if sampled <> decisions
+  echo "comp_ramp: $&decisions decisions expected, $&sampled sampled"
+  quit 1
+end
+let count = vector(decisions)
+let pass = floor(count / (2 * levels))
+let position = count - 2 * levels * pass
+let falling = position ge levels
+let direction = 1 - 2 * falling
+let step_index = position - levels * falling
+let level_mv = 1e3 * (offset_found + direction * (span_v / levels * (step_index + 0.75) - span_v / 2))
+let decision = v(q) gt half_vdd
+let q_v = v(q)
+set wr_singlescale
+set wr_vecnames
+wrdata comp_ramp_record.txt pass direction step_index level_mv decision q_v
+
+setplot const
+let sigma_est_mv = 1e3 * $sigma
+let t_int_ns = 1e9 * $t_int
+let noise_bw_mhz = 1e-6 * noise_bw
+let offset_mv = 1e3 * offset_found
+let step_mv = 1e3 * span_v / levels
+echo "sigma_est_mv = $&sigma_est_mv"
+echo "t_int_ns = $&t_int_ns"
+echo "noise_bw_mhz = $&noise_bw_mhz"
+echo "offset_mv = $&offset_mv"
+echo "step_mv = $&step_mv"
+echo "passes = $&passes"
+.endc
+.end

@@ -1,0 +1,124 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KNOWN = ROOT / "tests" / "cases" / "comp_ramp_known.txt"
+VDD = 1.2
+
+# comp_ramp_known.txt: two passes, 50 levels a direction, 0.05 mV a step, levels +-1.225 mV.
+# Rising: ones from step 25 on, with wrong decisions at steps 23 and 26 (pass 0) and 24 and 27
+# (pass 1). Zeros = 25 in both passes, so k0 = 24.5 (0 mV) and the wrong decisions lie 1.5 + 1.5 and
+# 0.5 + 2.5 steps from it: M = 3 a pass, sigma = 0.05 sqrt(6) = 0.122474 mV.
+# Falling, in level order: ones from level 23 on, wrong at 20 and 26 (pass 0), 19 and 25 (pass 1).
+# k0 = 22.5 (-0.1 mV), M = 6 a pass, sigma = 0.05 sqrt(12) = 0.173205 mV. Shift = 0.1 mV.
+EXPECTED = {
+    "sigma_rise_mv": 0.122474,
+    "sigma_fall_mv": 0.173205,
+    "shift_mv": 0.1,
+    "crossing_rise_mv": 0.0,
+    "crossing_fall_mv": -0.1,
+}
+
+
+def run_post(folder, vdd=VDD):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if vdd is None:
+        environment.pop("SIGNOFF_VDD", None)
+    else:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    return subprocess.run([sys.executable, "-m", "pewmod.comp_ramp_post"], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = float(value)
+    return values
+
+
+def place(folder, lines):
+    (folder / "comp_ramp_record.txt").write_text("\n".join(lines) + "\n")
+
+
+def known_lines():
+    return KNOWN.read_text().splitlines()
+
+
+def test_known_record_gives_its_figures(tmp_path):
+    shutil.copy(KNOWN, tmp_path / "comp_ramp_record.txt")
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert set(values) == set(EXPECTED)
+    for name, expected in EXPECTED.items():
+        assert values[name] == pytest.approx(expected, abs=2e-6), name
+
+
+def test_swapped_directions_fail(tmp_path):
+    lines = known_lines()
+    swapped = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[2] = str(-float(fields[2]))
+        swapped.append(" ".join(fields))
+    place(tmp_path, swapped)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_missing_record_fails(tmp_path):
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "no decision record" in done.stderr
+
+
+def test_empty_record_fails(tmp_path):
+    place(tmp_path, known_lines()[:1])
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "empty" in done.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    lines = known_lines()
+    lines[40] = lines[40][:30] + " x" + lines[40][32:]
+    place(tmp_path, lines)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "not numbers" in done.stderr
+
+
+def test_short_line_fails(tmp_path):
+    lines = known_lines()
+    lines[40] = " ".join(lines[40].split()[:5])
+    place(tmp_path, lines)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_truncated_record_fails(tmp_path):
+    place(tmp_path, known_lines()[:-7])
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "whole ramp" in done.stderr or "truncated" in done.stderr
+
+
+def test_undecided_output_fails(tmp_path):
+    lines = known_lines()
+    fields = lines[30].split()
+    fields[6] = "0.55"
+    lines[30] = " ".join(fields)
+    place(tmp_path, lines)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "between logic levels" in done.stderr
+
+
+def test_missing_supply_fails(tmp_path):
+    shutil.copy(KNOWN, tmp_path / "comp_ramp_record.txt")
+    assert run_post(tmp_path, vdd=None).returncode != 0
