@@ -1,8 +1,8 @@
 PEWMOD mod_sine: whole modulator on transistors, 250 Hz sine at -3 dBFS
 .include ../spice/pewmod.spice
 
-* -3 dBFS: 0.424 V peak differential, 0.212 V a side; 258 decisions after READY
-.param tclk=7.8125u tpd=10u fin=250 amp={0.7071 * 0.3} tstop={tpd + 100u + 262*tclk}
+* -3 dBFS: 0.424 V peak differential, 0.212 V a side; about 170 decisions after READY
+.param tclk=7.8125u tpd=10u fin=250 amp={0.7071 * 0.3} tstop={tpd + 100u + 166*tclk}
 
 vdd vdd 0 {vdd}
 
@@ -30,11 +30,10 @@ cready ready 0 20f
 
 .save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 
-* Whole-circuit runs take reltol=1e-3 with steps of at most 200 ns. Longer steps let slow OTA nodes
-* move far in one step before a clock edge, and the run then stopped there with 'timestep too small'.
-.options reltol=1e-3
+* Steps of at most 100 ns: with longer steps or reltol=1e-3, whole-circuit runs stopped with
+* 'timestep too small' at a clock edge (see the design failures).
 
-.tran 200n {tstop}
+.tran 100n {tstop}
 
 .control
 run

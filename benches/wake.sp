@@ -41,11 +41,10 @@ cready ready 0 20f
 .save vdd#branch vibias#branch viseq#branch viclk#branch viint1#branch viint2#branch vicomp#branch
 .save vib1#branch vib2#branch vrefp_s#branch vrefn_s#branch vcm_s#branch vinp_s#branch vinn_s#branch
 
-* Whole-circuit runs take reltol=1e-3 with steps of at most 200 ns. Longer steps let slow OTA nodes
-* move far in one step before a clock edge, and the run then stopped there with 'timestep too small'.
-.options reltol=1e-3
+* Steps of at most 100 ns: with longer steps or reltol=1e-3, whole-circuit runs stopped with
+* 'timestep too small' at a clock edge (see the design failures).
 
-.tran 200n {tstop}
+.tran 100n {tstop}
 
 .control
 run
@@ -185,7 +184,7 @@ set vdd_s = "$&vdd_v"
 set half_s = "$&half"
 alter @vdd[pwl] = [ 0 0 20e-6 $vdd_s ]
 alter @vpd[pwl] = [ 0 0 1 0 ]
-tran 200n 130e-6
+tran 100n 130e-6
 meas tran r_bok when v(xdut.bok)=$half_s rise=1
 let early_end = r_bok + 4.5 * 7.8125e-6
 meas tran r_early max v(ready) from=1e-9 to=$&early_end

@@ -42,8 +42,7 @@ xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
 cbs bs 0 20f
 cready ready 0 20f
 .save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
-.options reltol=1e-3
-.tran 200n {{tstop}}
+.tran 100n {{tstop}}
 .control
 run
 wrdata {name}.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
