@@ -1,7 +1,8 @@
 """mod_sine post script: the bitstream against the input, both sampled at phi1d's falling edges.
 
 Prints track_err_pct_fs, the worst triangular-weighted error over every 128-decision window after READY,
-with the input delayed two clocks (the loop's STF is z^-2), and the v1/v2 peaks.
+with the input delayed two clocks (the loop's STF is z^-2), the settled v1/v2 peaks (held values at the
+sampling edges) and their instantaneous spikes during the charge transfers.
 """
 
 import os
@@ -32,25 +33,30 @@ def decisions(record, vdd):
     return bits, inputs, edges, rises[0]
 
 
-def peaks_mv(record, start):
-    time, plus = record["v1p"]
-    keep = time > start
-    v1 = plus - record["v1n"][1]
+def peaks_mv(record, edges, start):
+    """Settled peaks of v1 and v2 (held values at phi1d's falling edges) and instantaneous spikes, in mV."""
+    time = record["v1p"][0]
+    v1 = record["v1p"][1] - record["v1n"][1]
     v2 = record["v2p"][1] - record["v2n"][1]
-    return 1e3 * np.max(np.abs(v1[keep])), 1e3 * np.max(np.abs(v2[keep]))
+    keep = time > start
+    settled = [1e3 * np.max(np.abs(waveform.sample(time, v, edges))) for v in (v1, v2)]
+    spikes = [1e3 * np.max(np.abs(v[keep])) for v in (v1, v2)]
+    return settled, spikes
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = waveform.read_wrdata(folder / "mod_sine.txt", COLUMNS)
-    bits, inputs, _, ready = decisions(record, vdd)
+    bits, inputs, edges, ready = decisions(record, vdd)
     error = bitstream.track_error_pct_fs(bits, inputs)
-    v1_peak, v2_peak = peaks_mv(record, ready)
+    (v1_peak, v2_peak), (v1_spike, v2_spike) = peaks_mv(record, edges, ready)
     print(f"decisions = {len(bits)}")
     print(f"track_err_pct_fs = {error:.4f}")
     print(f"v1_peak_mv = {v1_peak:.1f}")
     print(f"v2_peak_mv = {v2_peak:.1f}")
+    print(f"v1_spike_mv = {v1_spike:.1f}")
+    print(f"v2_spike_mv = {v2_spike:.1f}")
     log = folder / "run.log"
     if log.is_file():
         seconds = re.findall(r"Transient analysis time = (\S+)", log.read_text(errors="replace"))

@@ -20,7 +20,56 @@ the 0.6 V differential reference.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (leaf netlists from xschem, estimated wire loads, no layout yet) and
+come from the sign-off run of 2026-12-25 (`signoff run signoff/pewmod.toml`, logs under
+build/signoff/pewmod/spec/BENCH/CORNER/) unless the row names another run. "open" means the row stands
+in signoff/pending with its reason.
+
+| row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
+|---|---|---|---|---|---|
+| function_typical, track error (<= 2 %FS) | mod_sine | MOD_SINE | | | MOD_STATUS |
+| function_corners, DC error at +-0.4 FS (<= 2 %FS) | agree | AGREE_TT | AGREE_SS | AGREE_FF | AGREE_STATUS |
+| power (<= 8 uW, tt) | wake | 3.79 uW | | | met |
+| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | WAKE_FF_IPD | WAKE_FF_STATUS |
+| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.3 / 63.0 us | 52.3 / 66.1 us | WAKE_FF_WAKE | WAKE_FF_STATUS |
+| wakeup_bias (<= 2 %) | wake | 0.000 % | 0.000 % | WAKE_FF_BIAS | WAKE_FF_STATUS |
+| wakeup_cm (<= 10 mV) | wake | 2.6 mV | 3.1 mV | WAKE_FF_CM | WAKE_FF_STATUS |
+| ota1_gain (>= 60 dB) | ota1_loop | 69.5 dB | 68.7 dB | 69.5 dB | met on the schematic; extraction open |
+| ota1_pm / ota1_pm_hold (>= 55 deg) | ota1_loop | 88.5 / 88.8 | 98.1 / 98.2 | 87.4 / 87.6 | met on the schematic |
+| ota1_cm_pm (>= 55 deg) | ota1_loop | 82.4 | 84.0 | 80.1 | met |
+| ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.7 / 84.4 | 112.7 / 86.7 | 87.8 / 83.7 | met |
+| ota2_cm_pm (>= 55 deg) | ota2_loop | 71.8 | 71.2 | 72.2 | met |
+| bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
+| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.156 / 0.197 mV | 0.109 / 0.144 mV | COMP_FF | COMP_STATUS |
+| comp_shift (<= 1 mV) | comp_ramp | 0.034 mV | 0.031 mV | COMP_FF_SHIFT | COMP_STATUS |
+| comp rows under mismatch, 5 samples at tt | comp_ramp | COMP_MM | | | COMP_MM_STATUS |
+| sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
+| pd_current_stretch (<= 10 nA, tt; stretch) | wake | 21.7 nA | | | missed (stretch, gates nothing) |
+
+Unlocked figures behind the rows (same runs): at tt the supply power splits into OTA1 2.26 uW, OTA2
+0.79 uW, bias 0.60 uW, clkgen 0.10 uW, sequencer 0.02 uW and comparator 0.02 uW; the reference draws
+43 nA while converting. In power-down at tt the sequencer's six flops, clocked in reset, draw 16.4 nA of
+the 21.7 nA. The comparator's .noise estimate is 0.22 mV over a 263 MHz noise bandwidth (t_int = 1.9 ns)
+at tt, 0.16 mV over 91 MHz at ss. The OTA output range (gain down 6 dB) is 469 mV differential at ss.
+
+### Simulation time
+
+CPU time of one run of each bench on this machine, from the logs of the sign-off run of 2026-12-25 (one
+thread per ngspice run; signoff runs up to eight at once). The whole modulator takes about 5.2 s of CPU
+per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after READY in 15.5 minutes).
+
+| bench | clocks simulated | CPU per run |
+|---|---|---|
+| mod_sine (tt only) | about 180 | 15.5 min |
+| agree (two ngspice runs side by side, per corner and sample) | about 150 each | AGREE_TIME |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
+| comp_ramp (comparator and clkgen only) | 400 decisions | 7 min |
+| ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
+| bias_start | none | 3 s |
+
+A whole `signoff run` took about 25 minutes of wall time on 8 cores without agree (the first run, whose
+agree runs stopped at once on a missing cell); with agree it is expected near 45 minutes, inside the
+120-minute CI limit but over the 30-minute aim.
 
 ## Using it
 

@@ -70,3 +70,16 @@ that moved with the tolerances and the step size, and the same deck without the 
 sources) ran through. With the eight rppd segments replaced by ideal resistors the reduced deck ran
 through as well, and so it did with one rppd of the same length drawn with seven bends (b = 7). The bias
 now uses that single device, which has the same resistance within 0.4%.
+
+## Whole-circuit transients stop with 'timestep too small' at clock edges
+Runs of the whole modulator stopped with 'timestep too small' a few nanoseconds after a CLK edge, with the
+trouble reported on whichever externally fed node came first (VCM, REFN, INP, CLK). For one netlist and
+one set of options the stop comes at the same time on every run, and a small change anywhere moves it.
+It was seen with the sparse solver and with KLU, with reltol from 1e-4 to 5e-3, with vntol, abstol, gmin,
+chgtol, pivtol and rshunt changed, with trapezoidal and Gear integration, and with 5 ns clock edges.
+Reduced decks without the sequencer, or without the comparator, ran through 74 clocks; both together
+did not. Three changes made stops rarer and stayed: one bent rppd in the bias (see above), a MOS gate in
+place of a MIM unit as the clkgen delay load, and a buffer of its own on the sequencer's clock. The cause
+itself is not found. The whole-circuit benches now limit the step to 100 ns at the default reltol, which
+ran through more often than any other setting tried but not always (a reduced deck still stopped at
+80 us); a whole-circuit row whose run stops this way is listed as open with this reason.
