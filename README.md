@@ -27,22 +27,22 @@ in signoff/pending with its reason.
 
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
-| function_typical, track error (<= 2 %FS) | mod_sine | MOD_SINE | | | MOD_STATUS |
-| function_corners, DC error at +-0.4 FS (<= 2 %FS) | agree | AGREE_TT | AGREE_SS | AGREE_FF | AGREE_STATUS |
+| function_typical, track error (<= 2 %FS) | mod_sine | 0.090 %FS | | | met |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.052 / 0.051 %FS | 0.045 / 0.051 %FS | 0.051 / 0.050 %FS | met (runs: `signoff sim` of agree at each corner, 2026-12-25) |
 | power (<= 8 uW, tt) | wake | 3.79 uW | | | met |
-| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | WAKE_FF_IPD | WAKE_FF_STATUS |
-| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.3 / 63.0 us | 52.3 / 66.1 us | WAKE_FF_WAKE | WAKE_FF_STATUS |
-| wakeup_bias (<= 2 %) | wake | 0.000 % | 0.000 % | WAKE_FF_BIAS | WAKE_FF_STATUS |
-| wakeup_cm (<= 10 mV) | wake | 2.6 mV | 3.1 mV | WAKE_FF_CM | WAKE_FF_STATUS |
+| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | stopped | open: the ff run stops with "timestep too small" |
+| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.3 / 63.0 us | 52.3 / 66.1 us | stopped | open: the ff run stops with "timestep too small" |
+| wakeup_bias (<= 2 %) | wake | 0.000 % | 0.000 % | stopped | open: the ff run stops with "timestep too small" |
+| wakeup_cm (<= 10 mV) | wake | 2.6 mV | 3.1 mV | stopped | open: the ff run stops with "timestep too small" |
 | ota1_gain (>= 60 dB) | ota1_loop | 69.5 dB | 68.7 dB | 69.5 dB | met on the schematic; extraction open |
 | ota1_pm / ota1_pm_hold (>= 55 deg) | ota1_loop | 88.5 / 88.8 | 98.1 / 98.2 | 87.4 / 87.6 | met on the schematic |
 | ota1_cm_pm (>= 55 deg) | ota1_loop | 82.4 | 84.0 | 80.1 | met |
 | ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.7 / 84.4 | 112.7 / 86.7 | 87.8 / 83.7 | met |
 | ota2_cm_pm (>= 55 deg) | ota2_loop | 71.8 | 71.2 | 72.2 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.156 / 0.197 mV | 0.109 / 0.144 mV | COMP_FF | COMP_STATUS |
-| comp_shift (<= 1 mV) | comp_ramp | 0.034 mV | 0.031 mV | COMP_FF_SHIFT | COMP_STATUS |
-| comp rows under mismatch, 5 samples at tt | comp_ramp | COMP_MM | | | COMP_MM_STATUS |
+| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.156 / 0.197 mV | 0.109 / 0.144 mV | stopped | open: the ff run stops with "timestep too small" |
+| comp_shift (<= 1 mV) | comp_ramp | 0.034 mV | 0.031 mV | stopped | open: the ff run stops with "timestep too small" |
+| comp rows under mismatch, 5 samples at tt | comp_ramp | two samples met (sigma at most 0.23 mV, shift at most 0.056 mV), three stopped | | | open: three samples stop with "timestep too small" |
 | sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
 | pd_current_stretch (<= 10 nA, tt; stretch) | wake | 21.7 nA | | | missed (stretch, gates nothing) |
 
@@ -61,7 +61,7 @@ per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after
 | bench | clocks simulated | CPU per run |
 |---|---|---|
 | mod_sine (tt only) | about 180 | 15.5 min |
-| agree (two ngspice runs side by side, per corner and sample) | about 150 each | AGREE_TIME |
+| agree (two ngspice runs side by side, per corner and sample) | about 150 each | 13 to 20 min |
 | wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
 | comp_ramp (comparator and clkgen only) | 400 decisions | 7 min |
 | ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
