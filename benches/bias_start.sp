@@ -40,7 +40,7 @@ xl2f l2f l2f 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 .control
 run
 
-* a failed meas keeps the value it had, so each starts from an impossible one
+* a failed meas keeps the value it had, so each starts from an impossible one (-1 A, -1 s, +1 A)
 let ib1r = -1
 let ib1e = -1
 let ib2e = -1
@@ -62,24 +62,40 @@ meas tran tbok when v(boke)=half rise=1
 let err = abs(i(vm1e)/ib1e - 1)
 meas tran tset when err=0.02 fall=last
 
-if ib1r < 0 | ib1e <= 0 | ib2e < 0 | ib1f <= 0 | ipd > 0 | vsup < 0 | ten < 0 | tbok < 0 | tset < 0
+* these measures always have a value in a sound run: one missing is a broken bench
+if ib1r < -0.5 | ib1e < -0.5 | ib2e < -0.5 | ipd > 0.5 | vsup < 0 | ten < 0
   echo "ERROR: a measure did not trigger"
   quit 1
 end
+* the forced start is the reference: without it there is no ratio
+if ib1f <= 0
+  echo "ERROR: the forced start gave no current"
+  quit 1
+end
 
+* the ratios are the row's figures, printed whether or not the core started
 let ratio_ramp = ib1r/ib1f
 let ratio_release = ib1e/ib1f
 let ib1_na = ib1e*1e9
 let ib2_na = ib2e*1e9
-let settle_us = (tset - ten)*1e6
-let bok_us = (tbok - ten)*1e6
 let ipd_na = -ipd*1e9
 echo "iref_ratio = $&ratio_ramp"
 echo "iref_ratio = $&ratio_release"
 echo "ib1_na = $&ib1_na"
 echo "ib2_na = $&ib2_na"
-echo "settle_us = $&settle_us"
-echo "bok_us = $&bok_us"
 echo "ipd_na = $&ipd_na"
+* a core that never started raises no BOK and never settles: said so, and iref_ratio above fails
+if tbok < 0
+  echo "bias_start: BOK did not rise after the power-down release, so bok_us has no value"
+else
+  let bok_us = (tbok - ten)*1e6
+  echo "bok_us = $&bok_us"
+end
+if tset < 0
+  echo "bias_start: IB1 did not settle within 2% after the release, so settle_us has no value"
+else
+  let settle_us = (tset - ten)*1e6
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end

@@ -20,16 +20,12 @@ comp_ramp: comparator noise by the ramp method, sigma sized from .noise, clocked
 
 vdd vdd 0 {vdd}
 
-* clock and enable, 1 kOhm and 2 ns edges; ngspice takes the DC values for every operating point, so
-* they start low and are raised only for the .noise point (CLK high: phi1, CK high)
-vclk clkr 0 dc {clock_dc} pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+* clock and enable through 1 kOhm, 5 ns edges; ngspice takes the DC values for every operating point,
+* so they start low and are raised only for the .noise point (CLK high: phi1, CK high)
+vclk clkr 0 dc {clock_dc} pulse(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})
 rclk clkr clk 1k
-ven enr 0 dc {clock_dc} pwl(0 0 {period/4} 0 {period/4+2n} {vdd})
+ven enr 0 dc {clock_dc} pwl(0 0 {period/4} 0 {period/4+5n} {vdd})
 ren enr en 1k
-* wires from the clock input and from seq; without them these nodes are a few fF behind 1 kOhm, and
-* ngspice has stopped there with "timestep too small"
-xwclk clk 0 cparasitic c=10f
-xwen en 0 cparasitic c=10f
 
 xclk vdd 0 clk en q p1 p1b p1d p1db p2 p2b dp dpb dn dnb ckc clkgen
 xdut vdd 0 en inp inn ckc q qb comp
@@ -38,13 +34,14 @@ xdut vdd 0 en inp inn ckc q qb comp
 * decision j of a rising ramp sees offset - span/2 + (j + 3/4) span/levels and of a falling one
 * offset + span/2 - (j + 3/4) span/levels (CKC's 20 ns lag moves that by 0.3% of a step)
 vramp ramp 0 dc {offset-span/2} pwl(0 {offset-span/2} {levels*period} {offset+span/2} {2*levels*period} {offset-span/2}) r=0 td={(warmup-0.25)*period}
-* noise steps in mid-phi2, one fresh sample per decision
+* noise steps in mid-phi2, one fresh sample per decision; vnoise is also the .noise input
 vnoise sum ramp dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
 vcm cm 0 {vcm}
+* the 1 kOhm source resistors are noiseless: sigma is the comparator's own
 ep inpx cm sum 0 0.5
 en innx cm sum 0 -0.5
-rp inpx inp 1k
-rn innx inn 1k
+rp inpx inp 1k noisy=0
+rn innx inn 1k noisy=0
 
 * .noise point: the regenerative pair's outputs held at precharge through 1 Ohm, whose drop is the
 * output; open in a transient
@@ -79,7 +76,9 @@ if (t_rise < 0) or (t_end < 0) or (t_int <= 0)
 end
 set t_int = "$&t_int"
 
-* input-referred noise at the integration point, from 1 kHz (about one ramp pass) to 1/(2 t_int)
+* input-referred noise at the integration point, from 1 kHz (about one ramp pass) to 1/(2 t_int): an
+* estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a
+* transient
 setplot const
 let noise_bw = 1 / (2 * $t_int)
 alterparam rhold = 1
@@ -166,6 +165,7 @@ let t_int_ns = 1e9 * $t_int
 let noise_bw_mhz = 1e-6 * noise_bw
 let offset_mv = 1e3 * offset_found
 let step_mv = 1e3 * span_v / levels
+echo "comp_ramp: sigma_est_mv is an estimate from .noise over 1/(2 t_int), injected in the ramp run"
 echo "sigma_est_mv = $&sigma_est_mv"
 echo "t_int_ns = $&t_int_ns"
 echo "noise_bw_mhz = $&noise_bw_mhz"

@@ -40,17 +40,25 @@ in signoff/pending with its reason.
 | ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.7 / 84.4 | 112.7 / 86.7 | 87.8 / 83.7 | met |
 | ota2_cm_pm (>= 55 deg) | ota2_loop | 71.8 | 71.2 | 72.2 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.156 / 0.197 mV | 0.109 / 0.144 mV | stopped | open: the ff run stops with "timestep too small" |
-| comp_shift (<= 1 mV) | comp_ramp | 0.034 mV | 0.031 mV | stopped | open: the ff run stops with "timestep too small" |
-| comp rows under mismatch, 5 samples at tt | comp_ramp | two samples met (sigma at most 0.23 mV, shift at most 0.056 mV), three stopped | | | open: three samples stop with "timestep too small" |
+| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.142 / 0.180 mV | 0.103 / 0.154 mV | 0.196 / 0.248 mV | met (runs: `signoff sim` of comp_ramp at each corner, 2026-12-25) |
+| comp_shift (<= 1 mV) | comp_ramp | 0.031 mV | 0.037 mV | 0.042 mV | met (same runs) |
+| comp rows under mismatch, 5 samples | comp_ramp | four of five samples stop | | | open: those runs stop with "timestep too small" (same runs) |
 | sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
 | pd_current_stretch (<= 10 nA, tt; stretch) | wake | 21.7 nA | | | missed (stretch, gates nothing) |
 
 Unlocked figures behind the rows (same runs): at tt the supply power splits into OTA1 2.26 uW, OTA2
 0.79 uW, bias 0.60 uW, clkgen 0.10 uW, sequencer 0.02 uW and comparator 0.02 uW; the reference draws
 43 nA while converting. In power-down at tt the sequencer's six flops, clocked in reset, draw 16.4 nA of
-the 21.7 nA. The comparator's .noise estimate is 0.22 mV over a 263 MHz noise bandwidth (t_int = 1.9 ns)
-at tt, 0.16 mV over 91 MHz at ss. The OTA output range (gain down 6 dB) is 469 mV differential at ss.
+the 21.7 nA. The comparator's .noise estimate (source resistors noiseless) is 0.20 mV over a 263 MHz noise
+bandwidth (t_int = 1.9 ns) at tt, 0.15 mV over 91 MHz (5.5 ns) at ss and 0.28 mV over 526 MHz (0.95 ns)
+at ff (`signoff sim` of comp_ramp, 2026-12-25). The OTA output range (gain down 6 dB) is 469 mV differential at ss.
+
+Planted fault: tests/faults/bias_startup_to_pg.patch steers the bias start-up current into the PMOS
+gates instead of NG (a one-label slip in the bias schematic). On a patched copy the core stays off after
+a power-down release and bias_start's iref_ratio falls to 3.5e-5 (tt), 4.8e-6 (ss) and 1.1e-3 (ff), so
+bias_startup fails (`signoff sim` of bias_start at each corner on a patched copy, 2026-12-25); the
+sign-off run plants it as its [[fault]]. The comparator fault tests/faults/comp_no_reset.patch is
+written but not entered (see signoff/pending).
 
 ### Simulation time
 
@@ -63,7 +71,7 @@ per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after
 | mod_sine (tt only) | about 180 | 15.5 min |
 | agree (two ngspice runs side by side, per corner and sample) | about 150 each | 13 to 20 min |
 | wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
-| comp_ramp (comparator and clkgen only) | 400 decisions | 7 min |
+| comp_ramp (comparator and clkgen only) | 800 decisions | 5 min |
 | ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
 | bias_start | none | 3 s |
 

@@ -83,3 +83,27 @@ place of a MIM unit as the clkgen delay load, and a buffer of its own on the seq
 itself is not found. The whole-circuit benches now limit the step to 100 ns at the default reltol, which
 ran through more often than any other setting tried but not always (a reduced deck still stopped at
 80 us); a whole-circuit row whose run stops this way is listed as open with this reason.
+
+Further runs (2026-12-25) narrowed the mechanism. A stopped comp_ramp mismatch run (ss_1v08_0c, sample 1)
+stops at the same instant, 1 ns into a CLK falling edge at 671.876 us, with the step limit at 7.8 us or
+100 ns and with the iteration limit itl4 at 10 or 100: the stop does not depend on the step control,
+which points to a Newton iterate that cannot recover rather than to truncation error. With `set ngdebug`
+ngspice reports the first externally fed node as NaN during Newton iterations (seen in the first operating
+point, where its ten NaN warnings are used up). A single sg13_lv_nmos swept over -6 to 6 V on every
+terminal at ss and 0 C gives no NaN, so the kit's MOS model returns NaN only far outside the supply, at a
+wild iterate. The kit's MOS devices are compiled Verilog-A (OSDI), which evaluate at the last Newton
+iterate and have no voltage limiting; a NaN there would stay in every retry at a smaller step, which fits
+every stop seen so far. This is the probable cause, not shown at the stop itself.
+
+## comp_ramp: clock wire loads and noisy source resistors
+The first comp_ramp loaded CLK and EN with 10 fF wire capacitors and counted the 1 kOhm source resistors'
+noise in the .noise estimate. The ff_1v32_70c run stopped at 535 us. The bench now drives CLK and EN
+with 5 ns edges through 1 kOhm without the extra loads, and marks the source resistors noiseless so that
+sigma is the comparator's own (the .noise estimate at tt is 0.20 mV now, 0.22 mV before). With that change the ff run
+finishes (sigma 0.20 and 0.25 mV, shift 0.042 mV); four of five mismatch samples at tt still stop.
+
+## bias_start crashed where the bias did not start
+With the start-up current steered into the PMOS gates (the planted fault), the core stayed off after
+the power-down release, BOK never rose, and the deck quit on the missing BOK measure: a crash, where a
+failing figure was due. The deck now prints iref_ratio for both cases first and says plainly when BOK
+did not rise or the current did not settle; signoff is told that those two measures may fail.
