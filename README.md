@@ -28,9 +28,9 @@ in signoff/pending with its reason.
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
 | function_typical, track error (<= 2 %FS) | mod_sine | 0.090 %FS | | | met |
-| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.052 / 0.051 %FS | 0.045 / 0.051 %FS | 0.051 / 0.050 %FS | met (runs: `signoff sim` of agree at each corner, 2026-12-25) |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.052 / 0.051 %FS | 0.045 / 0.051 %FS | 0.051 / 0.050 %FS | met |
 | power (<= 8 uW, tt) | wake | 3.79 uW | | | met |
-| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | stopped | open: the ff run stops with "timestep too small" |
+| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | stopped; 160 nA in its log before the stop | open: over the limit at ff (sequencer 102 nA, clkgen 40 nA), and the ff run stops with "timestep too small" |
 | wakeup, measured / worst clock phase (<= 100 us) | wake | 52.3 / 63.0 us | 52.3 / 66.1 us | stopped | open: the ff run stops with "timestep too small" |
 | wakeup_bias (<= 2 %) | wake | 0.000 % | 0.000 % | stopped | open: the ff run stops with "timestep too small" |
 | wakeup_cm (<= 10 mV) | wake | 2.6 mV | 3.1 mV | stopped | open: the ff run stops with "timestep too small" |
@@ -40,9 +40,9 @@ in signoff/pending with its reason.
 | ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.7 / 84.4 | 112.7 / 86.7 | 87.8 / 83.7 | met |
 | ota2_cm_pm (>= 55 deg) | ota2_loop | 71.8 | 71.2 | 72.2 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.142 / 0.180 mV | 0.103 / 0.154 mV | 0.196 / 0.248 mV | met (runs: `signoff sim` of comp_ramp at each corner, 2026-12-25) |
-| comp_shift (<= 1 mV) | comp_ramp | 0.031 mV | 0.037 mV | 0.042 mV | met (same runs) |
-| comp rows under mismatch, 5 samples | comp_ramp | four of five samples stop | | | open: those runs stop with "timestep too small" (same runs) |
+| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.142 / 0.180 mV | 0.103 / 0.154 mV | 0.196 / 0.248 mV | met |
+| comp_shift (<= 1 mV) | comp_ramp | 0.031 mV | 0.037 mV | 0.042 mV | met |
+| comp rows under mismatch, 5 samples at tt | comp_ramp | sample 4: 0.139 / 0.197 mV, shift 0.051 mV; samples 1, 2, 3 and 5 stop | | | open: four runs stop with "timestep too small" |
 | sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
 | pd_current_stretch (<= 10 nA, tt; stretch) | wake | 21.7 nA | | | missed (stretch, gates nothing) |
 
@@ -51,13 +51,12 @@ Unlocked figures behind the rows (same runs): at tt the supply power splits into
 43 nA while converting. In power-down at tt the sequencer's six flops, clocked in reset, draw 16.4 nA of
 the 21.7 nA. The comparator's .noise estimate (source resistors noiseless) is 0.20 mV over a 263 MHz noise
 bandwidth (t_int = 1.9 ns) at tt, 0.15 mV over 91 MHz (5.5 ns) at ss and 0.28 mV over 526 MHz (0.95 ns)
-at ff (`signoff sim` of comp_ramp, 2026-12-25). The OTA output range (gain down 6 dB) is 469 mV differential at ss.
+at ff. The OTA output range (gain down 6 dB) is 469 mV differential at ss.
 
 Planted fault: tests/faults/bias_startup_to_pg.patch steers the bias start-up current into the PMOS
 gates instead of NG (a one-label slip in the bias schematic). On a patched copy the core stays off after
 a power-down release and bias_start's iref_ratio falls to 3.5e-5 (tt), 4.8e-6 (ss) and 1.1e-3 (ff), so
-bias_startup fails (`signoff sim` of bias_start at each corner on a patched copy, 2026-12-25); the
-sign-off run plants it as its [[fault]]. The comparator fault tests/faults/comp_no_reset.patch is
+bias_startup fails; the sign-off run plants it as its [[fault]] and reports it caught. The comparator fault tests/faults/comp_no_reset.patch is
 written but not entered (see signoff/pending).
 
 ### Simulation time
@@ -68,16 +67,16 @@ per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after
 
 | bench | clocks simulated | CPU per run |
 |---|---|---|
-| mod_sine (tt only) | about 180 | 15.5 min |
+| mod_sine (tt only) | about 180 | 15.5 min (19 min in the CI run, sharing the cores) |
 | agree (two ngspice runs side by side, per corner and sample) | about 150 each | 13 to 20 min |
 | wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
 | comp_ramp (comparator and clkgen only) | 800 decisions | 5 min |
 | ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
 | bias_start | none | 3 s |
 
-A whole `signoff run` took about 25 minutes of wall time on 8 cores without agree (the first run, whose
-agree runs stopped at once on a missing cell); with agree it is expected near 45 minutes, inside the
-120-minute CI limit but over the 30-minute aim.
+A whole `.ci/run` on a clean clone took 55.5 minutes of wall time on 8 cores (339 minutes of CPU),
+of which the sign-off run took 55 minutes (CI run of 2026-12-25): inside the 120-minute CI limit but over
+the 30-minute aim; agree and mod_sine set the length.
 
 ## Using it
 

@@ -94,6 +94,12 @@ terminal at ss and 0 C gives no NaN, so the kit's MOS model returns NaN only far
 wild iterate. The kit's MOS devices are compiled Verilog-A (OSDI), which evaluate at the last Newton
 iterate and have no voltage limiting; a NaN there would stay in every retry at a smaller step, which fits
 every stop seen so far. This is the probable cause, not shown at the stop itself.
+With the first operating point found by gmin stepping alone (`.option noopiter`), the first NaN
+warnings come at the stop itself (comp_ramp reduced to its ramp run, 105 us), which confirms that the
+solution turns NaN there. Three changes only moved the stops: trtol = 1 (121 us instead of 105 us),
+ideal capacitors in place of every MIM unit of the whole circuit (wake at ff_1v32_70c: 26.5 us instead
+of 25.9 us), and ideal capacitors in place of the comparator's four MIM units alone (119 us, after the
+wake-up). None of these trial netlists is kept.
 
 ## comp_ramp: clock wire loads and noisy source resistors
 The first comp_ramp loaded CLK and EN with 10 fF wire capacitors and counted the 1 kOhm source resistors'
@@ -107,3 +113,11 @@ With the start-up current steered into the PMOS gates (the planted fault), the c
 the power-down release, BOK never rose, and the deck quit on the missing BOK measure: a crash, where a
 failing figure was due. The deck now prints iref_ratio for both cases first and says plainly when BOK
 did not rise or the current did not settle; signoff is told that those two measures may fail.
+
+## Power-down current over the limit at ff_1v32_70c
+The wake run at ff_1v32_70c stops after its power-down window, and its log shows the supply drawing
+160 nA there against the 100 nA limit: the sequencer's kit cells 102 nA, clkgen 40 nA, integ1 8 nA
+(CI run of 2026-12-25). The cause is the leakage of the kit's standard cells and of clkgen's short
+devices at 70 C and 1.32 V. Not fixed yet: the fix is for the corners issue (a power-down header on the
+logic with its outputs clamped to their safe levels, true phases low and complements high, as the second
+review's third case asks, or longer devices in clkgen).
