@@ -62,8 +62,9 @@ meas tran tbok when v(boke)=half rise=1
 let err = abs(i(vm1e)/ib1e - 1)
 meas tran tset when err=0.02 fall=last
 
-* these measures always have a value in a sound run: one missing is a broken bench
-if ib1r < -0.5 | ib1e < -0.5 | ib2e < -0.5 | ipd > 0.5 | vsup < 0 | ten < 0
+* these measures always have a value in a sound run, and IB1 after the release divides above: one
+* missing, or a current of the wrong sign, is a broken bench
+if ib1r < 0 | ib1e <= 0 | ib2e < 0 | ipd > 0 | vsup < 0 | ten < 0
   echo "ERROR: a measure did not trigger"
   quit 1
 end

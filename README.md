@@ -56,7 +56,8 @@ at ff. The OTA output range (gain down 6 dB) is 469 mV differential at ss.
 Planted fault: tests/faults/bias_startup_to_pg.patch steers the bias start-up current into the PMOS
 gates instead of NG (a one-label slip in the bias schematic). On a patched copy the core stays off after
 a power-down release and bias_start's iref_ratio falls to 3.5e-5 (tt), 4.8e-6 (ss) and 1.1e-3 (ff), so
-bias_startup fails; the sign-off run plants it as its [[fault]] and reports it caught. The comparator fault tests/faults/comp_no_reset.patch is
+bias_startup fails (the fault runs of the CI run of 2026-12-25); the sign-off run plants it as its
+[[fault]] and reports it caught. The comparator fault tests/faults/comp_no_reset.patch is
 written but not entered (see signoff/pending).
 
 ### Simulation time
@@ -70,7 +71,7 @@ per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after
 | mod_sine (tt only) | about 180 | 15.5 min (19 min in the CI run, sharing the cores) |
 | agree (two ngspice runs side by side, per corner and sample) | about 150 each | 13 to 20 min |
 | wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
-| comp_ramp (comparator and clkgen only) | 800 decisions | 5 min |
+| comp_ramp (comparator and clkgen only) | 800 decisions | 5 min (`signoff sim` at ff, 2026-12-25; 16 min of wall time in the CI run, sharing the cores) |
 | ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
 | bias_start | none | 3 s |
 

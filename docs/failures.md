@@ -84,7 +84,8 @@ itself is not found. The whole-circuit benches now limit the step to 100 ns at t
 ran through more often than any other setting tried but not always (a reduced deck still stopped at
 80 us); a whole-circuit row whose run stops this way is listed as open with this reason.
 
-Further runs (2026-12-25) narrowed the mechanism. A stopped comp_ramp mismatch run (ss_1v08_0c, sample 1)
+Further runs (2026-12-25; trial runs of copies of the stopped decks, none committed) narrowed the
+mechanism. A stopped comp_ramp mismatch run (ss_1v08_0c, sample 1)
 stops at the same instant, 1 ns into a CLK falling edge at 671.876 us, with the step limit at 7.8 us or
 100 ns and with the iteration limit itl4 at 10 or 100: the stop does not depend on the step control,
 which points to a Newton iterate that cannot recover rather than to truncation error. With `set ngdebug`
@@ -105,8 +106,10 @@ wake-up). None of these trial netlists is kept.
 The first comp_ramp loaded CLK and EN with 10 fF wire capacitors and counted the 1 kOhm source resistors'
 noise in the .noise estimate. The ff_1v32_70c run stopped at 535 us. The bench now drives CLK and EN
 with 5 ns edges through 1 kOhm without the extra loads, and marks the source resistors noiseless so that
-sigma is the comparator's own (the .noise estimate at tt is 0.20 mV now, 0.22 mV before). With that change the ff run
-finishes (sigma 0.20 and 0.25 mV, shift 0.042 mV); four of five mismatch samples at tt still stop.
+sigma is the comparator's own (the .noise estimate at tt is 0.20 mV in the CI run of 2026-12-25, 0.22
+mV in the sign-off run before the change). With that change the ff run
+finishes (sigma 0.20 and 0.25 mV, shift 0.042 mV); four of five mismatch samples at tt still stop (CI
+run of 2026-12-25).
 
 ## bias_start crashed where the bias did not start
 With the start-up current steered into the PMOS gates (the planted fault), the core stayed off after
