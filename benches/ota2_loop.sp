@@ -4,8 +4,8 @@
 .param mode=0 rtie=1e15 ktie=100
 .param vt_sump=0.6 vt_sumn=0.6 vt_cmc=0.9 vt_v2p=0.6 vt_v2n=0.6
 
-* phase levels: mode 0 switches from reset, mode 1 holds phi2 with y = 1, mode 2 holds phi1
-.param sw={mode==0} s_p1={mode==2} s_p2={mode==1} s_dp={mode==1} s_dn=0
+* modes: 0 switches from reset, 1 holds phi2 with y = 1, 2 holds phi1
+.param sw={mode==0} s_p1={mode==2}
 
 * supplies, references and a zero first-integrator output, each through 1 kOhm
 Vdd vdd 0 {vdd}
@@ -19,36 +19,28 @@ Vinp inp_s 0 {vdd/2}
 Rinp inp_s inp 1k
 Vinn inn_s 0 {vdd/2}
 Rinn inn_s inn 1k
-Ib2 vdd ib2 100n
+* bias currents from the bias cell, each through an ammeter; IB1 into a copy of integ1's bias diode
+Xbias vdd 0 en ib1o ib2o bok bias
+Vib1 ib1o ib1 0
+Vib2 ib2o ib2 0
+Xib1a ib1 ib1 nib1 0 sg13_lv_nmos w=0.6u l=0.13u ng=2
+Xib1b nib1 ib1 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=2
 
-* phases with 2 ns edges through 1 kOhm; DP in even clocks, DN in odd ones; reset for four clocks;
-* the comparator clock evaluates in phi1
-Vp1 p1_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
-Vp1b p1b_s 0 pulse({sw ? vdd : (1-s_p1)*vdd} {sw ? 0 : (1-s_p1)*vdd} {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
-Vp1d p1d_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} {tgap} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
-Vp1db p1db_s 0 pulse({sw ? vdd : (1-s_p1)*vdd} {sw ? 0 : (1-s_p1)*vdd} {tgap} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
-Vp2 p2_s 0 pulse({sw ? 0 : s_p2*vdd} {sw ? vdd : s_p2*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
-Vp2b p2b_s 0 pulse({sw ? vdd : (1-s_p2)*vdd} {sw ? 0 : (1-s_p2)*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
-Vdp dp_s 0 pulse({sw ? 0 : s_dp*vdd} {sw ? vdd : s_dp*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
-Vdpb dpb_s 0 pulse({sw ? vdd : (1-s_dp)*vdd} {sw ? 0 : (1-s_dp)*vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
-Vdn dn_s 0 pulse({sw ? 0 : s_dn*vdd} {sw ? vdd : s_dn*vdd} {3*tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
-Vdnb dnb_s 0 pulse({sw ? vdd : (1-s_dn)*vdd} {sw ? 0 : (1-s_dn)*vdd} {3*tper/2+tgap} {tedge} {tedge} {tper/2-tgap-tedge} {2*tper})
+* phases from clkgen on a clock through 1 kOhm with 2 ns edges: in mode 0 it runs (phi1 in the first
+* half of each period), in mode 1 CLK is held low (phi2) and in mode 2 high (phi1). Y stands for the
+* comparator's decision: it alternates each clock in mode 0, so that DP falls in even clocks and DN in
+* odd ones, and is held at 1 in the held modes. RST and RSTB are the sequencer's, four clocks of reset.
+Vclk clk_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Rclk clk_s clk 1k
+Vy y_s 0 pulse({sw ? 0 : vdd} {vdd} {tper/4} {tedge} {tedge} {tper-tedge} {2*tper})
+Ry y_s y 1k
+Ven en_s 0 {vdd}
+Ren en_s en 1k
 Vrst rst_s 0 pwl(0 {sw*vdd} {4*tper} {sw*vdd} {4*tper+tedge} 0)
 Vrstb rstb_s 0 pwl(0 {(1-sw)*vdd} {4*tper} {(1-sw)*vdd} {4*tper+tedge} {vdd})
-Rp1 p1_s p1 1k
-Rp1b p1b_s p1b 1k
-Rp1d p1d_s p1d 1k
-Rp1db p1db_s p1db 1k
-Rp2 p2_s p2 1k
-Rp2b p2b_s p2b 1k
-Rdp dp_s dp 1k
-Rdpb dpb_s dpb 1k
-Rdn dn_s dn 1k
-Rdnb dnb_s dnb 1k
 Rrst rst_s rst 1k
 Rrstb rstb_s rstb 1k
-Vck ck_s 0 pulse({sw ? 0 : s_p1*vdd} {sw ? vdd : s_p1*vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Rck ck_s ck 1k
+Xclk vdd 0 clk en y p1 p1b p1d p1db p2 p2b dp dpb dn dnb ck clkgen
 
 * second integrator; the loop is broken between OUTP/OUTN (v2p/v2n) and FBP/FBN (f2p/f2n)
 Xdut vdd 0 inp inn refp refn vcm ib2 p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2n f2p f2n sump sumn cmc integ2
@@ -58,7 +50,7 @@ Izp 0 f2p dc 0 ac 0
 Izn 0 f2n dc 0 ac 0 180
 
 * comparator as load, enabled; its outputs see about a gate each
-Xcomp vdd 0 vdd v2p v2n ck q qb comp
+Xcomp vdd 0 en v2p v2n ck q qb comp
 Cq q 0 5f
 Cqb qb 0 5f
 
@@ -77,7 +69,7 @@ Rtsn sumn tsn {rtie}
 Rtcmc cmc tcmc {rtie}
 
 .control
-save v(v2p) v(v2n) v(f2p) v(f2n) v(sump) v(sumn) v(cmc) i(vzp) i(vzn)
+save v(v2p) v(v2n) v(f2p) v(f2n) v(sump) v(sumn) v(cmc) i(vzp) i(vzn) i(vib1) i(vib2)
 
 * switching transient; snapshots late in a phi2 with y = 1 and in the phi1 after it
 tran 100n 58.6u
@@ -108,6 +100,10 @@ alterparam vt_v2p=$int_v2p
 alterparam vt_v2n=$int_v2n
 reset
 op
+let ib1_na = 1e9*i(vib1)
+let ib2_na = 1e9*i(vib2)
+echo "ib1_na = $&ib1_na"
+echo "ib2_na = $&ib2_na"
 let sump_op_mv = 1000*v(sump)
 let sumn_op_mv = 1000*v(sumn)
 let cmc_op_mv = 1000*v(cmc)
