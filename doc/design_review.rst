@@ -4,7 +4,7 @@ Design review
 The plan of PEWMOD was reviewed twice by reading it against the specification: once before any design
 work (cases R1 to R7) and once more later (cases C1 to C4). Each case below held for the plan as it was
 written. The table gives the failing case, its severity, what the design does about it, and the test or run
-that covers it. Results and the runs that produced them are kept in the review record (docs, "Review
+that covers it. Results and the runs that produced them are kept in the review record ("Review
 record").
 
 .. list-table::

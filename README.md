@@ -118,4 +118,4 @@ Other tools used: ngspice 45, xschem, Yosys with read_slang, and Python 3 with n
 | pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/, docs/ | design review, review record, design failures |
+| doc/ | design review, review record, design failures, datasheet plots |
