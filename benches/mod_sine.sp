@@ -13,7 +13,8 @@ rrefp refp_s refp 1k
 vrefn_s refn_s 0 {vdd/2 - 0.3}
 rrefn refn_s refn 1k
 
-* the sine starts at its negative-going zero so the record spans a peak and a zero crossing
+* the sine starts at its positive peak (phase 90 degrees), so that the record after READY runs from
+* near the peak through the negative-going zero crossing at 1 ms
 vinp_s inp_s 0 sin({vdd/2} {amp} {fin} 0 0 90)
 rinp inp_s inp 1k
 vinn_s inn_s 0 sin({vdd/2} {amp} {fin} 0 0 270)
