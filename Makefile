@@ -4,13 +4,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CDL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 LEAVES   := bias integ1 integ2 comp clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists seq test signoff clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists seq layout picture test signoff clean
 
 all: netlists seq
 
@@ -27,6 +30,21 @@ build/xschem/%.spice: xschem/%.sch $(SUBSHEETS)
 # integ1 and integ2 are typed out by a script from its device lists
 xschem/integ1.sch xschem/integ2.sch &: xschem/integ_sch.py
 	$(PYTHON) xschem/integ_sch.py xschem
+
+# integ1 drawn by the kit's generators from one Magic script; the cap_cmim units take no 'guard'
+# (it would make them cap_rfcmim) and there is no rppd, so the GDS needs no post-step
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl > build/layout/integ1.log 2>&1 \
+	  || { tail -20 build/layout/integ1.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+picture: doc/integ1_layout.png
+
+doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 seq: build/seq/seq.spice
 

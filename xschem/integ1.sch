@@ -241,255 +241,230 @@ C {devices/lab_pin.sym} 1600 1230 0 1 {name=l148 lab=FBP}
 C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CIP7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l149 lab=SUMP}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l150 lab=FBP}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CWP1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 1 {name=l151 lab=SUMP}
-C {devices/lab_pin.sym} 0 1430 0 1 {name=l152 lab=VSS}
-T {estimated wire loads} 60 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=CWP2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1370 0 1 {name=l153 lab=FBP}
-C {devices/lab_pin.sym} 400 1430 0 1 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=CWP3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1370 0 1 {name=l155 lab=BP}
-C {devices/lab_pin.sym} 800 1430 0 1 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CWP4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1370 0 1 {name=l157 lab=OUTP}
-C {devices/lab_pin.sym} 1200 1430 0 1 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MNS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1370 0 1 {name=l159 lab=BN}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=l160 lab=P1D}
-C {devices/lab_pin.sym} 1620 1430 0 1 {name=l161 lab=INN}
-C {devices/lab_pin.sym} 1620 1400 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MPS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1370 0 1 {name=l163 lab=INN}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l164 lab=P1DB}
-C {devices/lab_pin.sym} 2020 1430 0 1 {name=l165 lab=BN}
-C {devices/lab_pin.sym} 2020 1400 0 1 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l167 lab=BN}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l168 lab=DP}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l169 lab=REFN}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MPS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l171 lab=REFN}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l172 lab=DPB}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l173 lab=BN}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l174 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MNS4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l175 lab=BN}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l176 lab=DN}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l177 lab=REFP}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l178 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MPS4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l179 lab=REFP}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l180 lab=DNB}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l181 lab=BN}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l182 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MNS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1570 0 1 {name=l183 lab=TN}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l184 lab=P1}
-C {devices/lab_pin.sym} 1620 1630 0 1 {name=l185 lab=VCM}
-C {devices/lab_pin.sym} 1620 1600 0 1 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=MPS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1570 0 1 {name=l187 lab=VCM}
-C {devices/lab_pin.sym} 1980 1600 0 0 {name=l188 lab=P1B}
-C {devices/lab_pin.sym} 2020 1630 0 1 {name=l189 lab=TN}
-C {devices/lab_pin.sym} 2020 1600 0 1 {name=l190 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l191 lab=TN}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l192 lab=P2}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l193 lab=SUMN}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l194 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 1 {name=l195 lab=SUMN}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l196 lab=P2B}
-C {devices/lab_pin.sym} 420 1830 0 1 {name=l197 lab=TN}
-C {devices/lab_pin.sym} 420 1800 0 1 {name=l198 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CSN model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1770 0 1 {name=l199 lab=TN}
-C {devices/lab_pin.sym} 800 1830 0 1 {name=l200 lab=BN}
-C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CIN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l151 lab=BN}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l152 lab=P1D}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l153 lab=INN}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l155 lab=INN}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l156 lab=P1DB}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l157 lab=BN}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l158 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MNS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=l159 lab=BN}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l160 lab=DP}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l161 lab=REFN}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 1 {name=l163 lab=REFN}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l164 lab=DPB}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l165 lab=BN}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l166 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MNS4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1370 0 1 {name=l167 lab=BN}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l168 lab=DN}
+C {devices/lab_pin.sym} 1620 1430 0 1 {name=l169 lab=REFP}
+C {devices/lab_pin.sym} 1620 1400 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MPS4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l171 lab=REFP}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l172 lab=DNB}
+C {devices/lab_pin.sym} 2020 1430 0 1 {name=l173 lab=BN}
+C {devices/lab_pin.sym} 2020 1400 0 1 {name=l174 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l175 lab=TN}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l176 lab=P1}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l177 lab=VCM}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MPS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=l179 lab=VCM}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l180 lab=P1B}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=l181 lab=TN}
+C {devices/lab_pin.sym} 420 1600 0 1 {name=l182 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MNS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=l183 lab=TN}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l184 lab=P2}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=l185 lab=SUMN}
+C {devices/lab_pin.sym} 820 1600 0 1 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MPS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l187 lab=SUMN}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l188 lab=P2B}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l189 lab=TN}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l190 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CSN model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1570 0 1 {name=l191 lab=TN}
+C {devices/lab_pin.sym} 1600 1630 0 1 {name=l192 lab=BN}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CIN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1570 0 1 {name=l193 lab=SUMN}
+C {devices/lab_pin.sym} 2000 1630 0 1 {name=l194 lab=FBN}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CIN1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l195 lab=SUMN}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=l196 lab=FBN}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CIN2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1770 0 1 {name=l197 lab=SUMN}
+C {devices/lab_pin.sym} 400 1830 0 1 {name=l198 lab=FBN}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CIN3 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1770 0 1 {name=l199 lab=SUMN}
+C {devices/lab_pin.sym} 800 1830 0 1 {name=l200 lab=FBN}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CIN4 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=l201 lab=SUMN}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l202 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CIN1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CIN5 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1770 0 1 {name=l203 lab=SUMN}
 C {devices/lab_pin.sym} 1600 1830 0 1 {name=l204 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CIN2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CIN6 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1770 0 1 {name=l205 lab=SUMN}
 C {devices/lab_pin.sym} 2000 1830 0 1 {name=l206 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CIN3 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CIN7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l207 lab=SUMN}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l208 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=CIN4 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1970 0 1 {name=l209 lab=SUMN}
-C {devices/lab_pin.sym} 400 2030 0 1 {name=l210 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CIN5 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1970 0 1 {name=l211 lab=SUMN}
+C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=CCP0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1970 0 1 {name=l209 lab=CMC}
+C {devices/lab_pin.sym} 400 2030 0 1 {name=l210 lab=FBP}
+T {CMFB sense capacitor} 460 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CCN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=l211 lab=CMC}
 C {devices/lab_pin.sym} 800 2030 0 1 {name=l212 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CIN6 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1970 0 1 {name=l213 lab=SUMN}
-C {devices/lab_pin.sym} 1200 2030 0 1 {name=l214 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=CIN7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1970 0 1 {name=l215 lab=SUMN}
-C {devices/lab_pin.sym} 1600 2030 0 1 {name=l216 lab=FBN}
-C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=CWN1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1970 0 1 {name=l217 lab=SUMN}
-C {devices/lab_pin.sym} 2000 2030 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CWN2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l219 lab=FBN}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2170 0 1 {name=l221 lab=BN}
-C {devices/lab_pin.sym} 400 2230 0 1 {name=l222 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=CWN4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2170 0 1 {name=l223 lab=OUTN}
-C {devices/lab_pin.sym} 800 2230 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CCP0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2170 0 1 {name=l225 lab=CMC}
-C {devices/lab_pin.sym} 1200 2230 0 1 {name=l226 lab=FBP}
-T {CMFB sense capacitor} 1260 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CCN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2170 0 1 {name=l227 lab=CMC}
-C {devices/lab_pin.sym} 1600 2230 0 1 {name=l228 lab=FBN}
-C {sg13g2_pr/cap_cmim.sym} 2000 2200 0 0 {name=CRP0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2170 0 1 {name=l229 lab=RC}
-C {devices/lab_pin.sym} 2000 2230 0 1 {name=l230 lab=RP}
-T {CMFB refresh capacitor} 2060 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CRN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l231 lab=RC}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l232 lab=RN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MNR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l233 lab=RP}
-C {devices/lab_pin.sym} 380 2400 0 0 {name=l234 lab=P1}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l235 lab=FBP}
-C {devices/lab_pin.sym} 420 2400 0 1 {name=l236 lab=VSS}
-T {refresh cap joins the outputs in phi1} 460 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=MPR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=l237 lab=FBP}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l238 lab=P1B}
-C {devices/lab_pin.sym} 820 2430 0 1 {name=l239 lab=RP}
-C {devices/lab_pin.sym} 820 2400 0 1 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=l241 lab=RN}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l242 lab=P1}
-C {devices/lab_pin.sym} 1220 2430 0 1 {name=l243 lab=FBN}
-C {devices/lab_pin.sym} 1220 2400 0 1 {name=l244 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MPR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2370 0 1 {name=l245 lab=FBN}
-C {devices/lab_pin.sym} 1580 2400 0 0 {name=l246 lab=P1B}
-C {devices/lab_pin.sym} 1620 2430 0 1 {name=l247 lab=RN}
-C {devices/lab_pin.sym} 1620 2400 0 1 {name=l248 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2370 0 1 {name=l249 lab=RP}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=l250 lab=P2}
-C {devices/lab_pin.sym} 2020 2430 0 1 {name=l251 lab=VCM}
-C {devices/lab_pin.sym} 2020 2400 0 1 {name=l252 lab=VSS}
-T {and is set to VCM - VBP in phi2} 2060 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l253 lab=VCM}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l254 lab=P2B}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l255 lab=RP}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=l256 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MNR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2570 0 1 {name=l257 lab=RN}
-C {devices/lab_pin.sym} 380 2600 0 0 {name=l258 lab=P2}
-C {devices/lab_pin.sym} 420 2630 0 1 {name=l259 lab=VCM}
-C {devices/lab_pin.sym} 420 2600 0 1 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MPR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2570 0 1 {name=l261 lab=VCM}
-C {devices/lab_pin.sym} 780 2600 0 0 {name=l262 lab=P2B}
-C {devices/lab_pin.sym} 820 2630 0 1 {name=l263 lab=RN}
-C {devices/lab_pin.sym} 820 2600 0 1 {name=l264 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MR1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2570 0 1 {name=l265 lab=CMC}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l266 lab=P1B}
-C {devices/lab_pin.sym} 1220 2630 0 1 {name=l267 lab=RC}
-C {devices/lab_pin.sym} 1220 2600 0 1 {name=l268 lab=VDD}
-T {CMC and VBP sit near VDD: PMOS only} 1260 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MR2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2570 0 1 {name=l269 lab=VBP}
-C {devices/lab_pin.sym} 1580 2600 0 0 {name=l270 lab=P2B}
-C {devices/lab_pin.sym} 1620 2630 0 1 {name=l271 lab=RC}
-C {devices/lab_pin.sym} 1620 2600 0 1 {name=l272 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2600 0 0 {name=MNT1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2570 0 1 {name=l273 lab=SUMP}
-C {devices/lab_pin.sym} 1980 2600 0 0 {name=l274 lab=RST}
-C {devices/lab_pin.sym} 2020 2630 0 1 {name=l275 lab=FBP}
-C {devices/lab_pin.sym} 2020 2600 0 1 {name=l276 lab=VSS}
-T {reset: Ci shorted and SUM, FB at VCM through the top plate in phi1 and the refresh plate in phi2; no path to VCM in power-down, when no phase runs} 2060 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MPT1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l277 lab=FBP}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l278 lab=RSTB}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l279 lab=SUMP}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l280 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MNT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2770 0 1 {name=l281 lab=SUMN}
-C {devices/lab_pin.sym} 380 2800 0 0 {name=l282 lab=RST}
-C {devices/lab_pin.sym} 420 2830 0 1 {name=l283 lab=FBN}
-C {devices/lab_pin.sym} 420 2800 0 1 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=MPT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2770 0 1 {name=l285 lab=FBN}
-C {devices/lab_pin.sym} 780 2800 0 0 {name=l286 lab=RSTB}
-C {devices/lab_pin.sym} 820 2830 0 1 {name=l287 lab=SUMN}
-C {devices/lab_pin.sym} 820 2800 0 1 {name=l288 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MNT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2770 0 1 {name=l289 lab=RP}
-C {devices/lab_pin.sym} 1180 2800 0 0 {name=l290 lab=RST}
-C {devices/lab_pin.sym} 1220 2830 0 1 {name=l291 lab=FBP}
-C {devices/lab_pin.sym} 1220 2800 0 1 {name=l292 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2800 0 0 {name=MPT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2770 0 1 {name=l293 lab=FBP}
-C {devices/lab_pin.sym} 1580 2800 0 0 {name=l294 lab=RSTB}
-C {devices/lab_pin.sym} 1620 2830 0 1 {name=l295 lab=RP}
-C {devices/lab_pin.sym} 1620 2800 0 1 {name=l296 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=MNT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2770 0 1 {name=l297 lab=RN}
-C {devices/lab_pin.sym} 1980 2800 0 0 {name=l298 lab=RST}
-C {devices/lab_pin.sym} 2020 2830 0 1 {name=l299 lab=FBN}
-C {devices/lab_pin.sym} 2020 2800 0 1 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2970 0 1 {name=l301 lab=FBN}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l302 lab=RSTB}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l303 lab=RN}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MNT3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2970 0 1 {name=l305 lab=TP}
-C {devices/lab_pin.sym} 380 3000 0 0 {name=l306 lab=RST}
-C {devices/lab_pin.sym} 420 3030 0 1 {name=l307 lab=SUMP}
-C {devices/lab_pin.sym} 420 3000 0 1 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPT3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2970 0 1 {name=l309 lab=SUMP}
-C {devices/lab_pin.sym} 780 3000 0 0 {name=l310 lab=RSTB}
-C {devices/lab_pin.sym} 820 3030 0 1 {name=l311 lab=TP}
-C {devices/lab_pin.sym} 820 3000 0 1 {name=l312 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNT3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2970 0 1 {name=l313 lab=TN}
-C {devices/lab_pin.sym} 1180 3000 0 0 {name=l314 lab=RST}
-C {devices/lab_pin.sym} 1220 3030 0 1 {name=l315 lab=SUMN}
-C {devices/lab_pin.sym} 1220 3000 0 1 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=MPT3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2970 0 1 {name=l317 lab=SUMN}
-C {devices/lab_pin.sym} 1580 3000 0 0 {name=l318 lab=RSTB}
-C {devices/lab_pin.sym} 1620 3030 0 1 {name=l319 lab=TN}
-C {devices/lab_pin.sym} 1620 3000 0 1 {name=l320 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3000 0 0 {name=MT4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2970 0 1 {name=l321 lab=VBP}
-C {devices/lab_pin.sym} 1980 3000 0 0 {name=l322 lab=RSTB}
-C {devices/lab_pin.sym} 2020 3030 0 1 {name=l323 lab=CMC}
-C {devices/lab_pin.sym} 2020 3000 0 1 {name=l324 lab=VDD}
-T {reset: CMC at VBP} 2060 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MK1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l325 lab=VDD}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l326 lab=P1}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l327 lab=nk1}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l328 lab=VDD}
-T {power-down keeper: CMC and VBP at VDD while RST is high and no phase runs, so gate leakage into the sources' drains cannot turn them on; weak, a phase gap moves CMC by a few mV} 60 3240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MK2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 3170 0 1 {name=l329 lab=nk1}
-C {devices/lab_pin.sym} 380 3200 0 0 {name=l330 lab=P2}
-C {devices/lab_pin.sym} 420 3230 0 1 {name=l331 lab=nk2}
-C {devices/lab_pin.sym} 420 3200 0 1 {name=l332 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=MK3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 3170 0 1 {name=l333 lab=nk2}
-C {devices/lab_pin.sym} 780 3200 0 0 {name=l334 lab=RSTB}
-C {devices/lab_pin.sym} 820 3230 0 1 {name=l335 lab=CMC}
-C {devices/lab_pin.sym} 820 3200 0 1 {name=l336 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CRP0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1970 0 1 {name=l213 lab=RC}
+C {devices/lab_pin.sym} 1200 2030 0 1 {name=l214 lab=RP}
+T {CMFB refresh capacitor} 1260 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=CRN0 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1970 0 1 {name=l215 lab=RC}
+C {devices/lab_pin.sym} 1600 2030 0 1 {name=l216 lab=RN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MNR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1970 0 1 {name=l217 lab=RP}
+C {devices/lab_pin.sym} 1980 2000 0 0 {name=l218 lab=P1}
+C {devices/lab_pin.sym} 2020 2030 0 1 {name=l219 lab=FBP}
+C {devices/lab_pin.sym} 2020 2000 0 1 {name=l220 lab=VSS}
+T {refresh cap joins the outputs in phi1} 2060 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l221 lab=FBP}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l222 lab=P1B}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l223 lab=RP}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MNR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 1 {name=l225 lab=RN}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l226 lab=P1}
+C {devices/lab_pin.sym} 420 2230 0 1 {name=l227 lab=FBN}
+C {devices/lab_pin.sym} 420 2200 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2200 0 0 {name=MPR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2170 0 1 {name=l229 lab=FBN}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l230 lab=P1B}
+C {devices/lab_pin.sym} 820 2230 0 1 {name=l231 lab=RN}
+C {devices/lab_pin.sym} 820 2200 0 1 {name=l232 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MNR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l233 lab=RP}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l234 lab=P2}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l235 lab=VCM}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l236 lab=VSS}
+T {and is set to VCM - VBP in phi2} 1260 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2200 0 0 {name=MPR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2170 0 1 {name=l237 lab=VCM}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l238 lab=P2B}
+C {devices/lab_pin.sym} 1620 2230 0 1 {name=l239 lab=RP}
+C {devices/lab_pin.sym} 1620 2200 0 1 {name=l240 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2200 0 0 {name=MNR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2170 0 1 {name=l241 lab=RN}
+C {devices/lab_pin.sym} 1980 2200 0 0 {name=l242 lab=P2}
+C {devices/lab_pin.sym} 2020 2230 0 1 {name=l243 lab=VCM}
+C {devices/lab_pin.sym} 2020 2200 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l245 lab=VCM}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l246 lab=P2B}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l247 lab=RN}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l248 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MR1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l249 lab=CMC}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l250 lab=P1B}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l251 lab=RC}
+C {devices/lab_pin.sym} 420 2400 0 1 {name=l252 lab=VDD}
+T {CMC and VBP sit near VDD: PMOS only} 460 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=MR2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 1 {name=l253 lab=VBP}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l254 lab=P2B}
+C {devices/lab_pin.sym} 820 2430 0 1 {name=l255 lab=RC}
+C {devices/lab_pin.sym} 820 2400 0 1 {name=l256 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNT1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=l257 lab=SUMP}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l258 lab=RST}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=l259 lab=FBP}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=l260 lab=VSS}
+T {reset: Ci shorted and SUM, FB at VCM through the top plate in phi1 and the refresh plate in phi2; no path to VCM in power-down, when no phase runs} 1260 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MPT1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=l261 lab=FBP}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l262 lab=RSTB}
+C {devices/lab_pin.sym} 1620 2430 0 1 {name=l263 lab=SUMP}
+C {devices/lab_pin.sym} 1620 2400 0 1 {name=l264 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2370 0 1 {name=l265 lab=SUMN}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l266 lab=RST}
+C {devices/lab_pin.sym} 2020 2430 0 1 {name=l267 lab=FBN}
+C {devices/lab_pin.sym} 2020 2400 0 1 {name=l268 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l269 lab=FBN}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l270 lab=RSTB}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l271 lab=SUMN}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l272 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MNT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2570 0 1 {name=l273 lab=RP}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l274 lab=RST}
+C {devices/lab_pin.sym} 420 2630 0 1 {name=l275 lab=FBP}
+C {devices/lab_pin.sym} 420 2600 0 1 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MPT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l277 lab=FBP}
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l278 lab=RSTB}
+C {devices/lab_pin.sym} 820 2630 0 1 {name=l279 lab=RP}
+C {devices/lab_pin.sym} 820 2600 0 1 {name=l280 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=MNT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l281 lab=RN}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l282 lab=RST}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l283 lab=FBN}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MPT2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2570 0 1 {name=l285 lab=FBN}
+C {devices/lab_pin.sym} 1580 2600 0 0 {name=l286 lab=RSTB}
+C {devices/lab_pin.sym} 1620 2630 0 1 {name=l287 lab=RN}
+C {devices/lab_pin.sym} 1620 2600 0 1 {name=l288 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2600 0 0 {name=MNT3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2570 0 1 {name=l289 lab=TP}
+C {devices/lab_pin.sym} 1980 2600 0 0 {name=l290 lab=RST}
+C {devices/lab_pin.sym} 2020 2630 0 1 {name=l291 lab=SUMP}
+C {devices/lab_pin.sym} 2020 2600 0 1 {name=l292 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MPT3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l293 lab=SUMP}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l294 lab=RSTB}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l295 lab=TP}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l296 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MNT3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 1 {name=l297 lab=TN}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l298 lab=RST}
+C {devices/lab_pin.sym} 420 2830 0 1 {name=l299 lab=SUMN}
+C {devices/lab_pin.sym} 420 2800 0 1 {name=l300 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=MPT3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2770 0 1 {name=l301 lab=SUMN}
+C {devices/lab_pin.sym} 780 2800 0 0 {name=l302 lab=RSTB}
+C {devices/lab_pin.sym} 820 2830 0 1 {name=l303 lab=TN}
+C {devices/lab_pin.sym} 820 2800 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=MT4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 1 {name=l305 lab=VBP}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l306 lab=RSTB}
+C {devices/lab_pin.sym} 1220 2830 0 1 {name=l307 lab=CMC}
+C {devices/lab_pin.sym} 1220 2800 0 1 {name=l308 lab=VDD}
+T {reset: CMC at VBP} 1260 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2800 0 0 {name=MK1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2770 0 1 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} 1580 2800 0 0 {name=l310 lab=P1}
+C {devices/lab_pin.sym} 1620 2830 0 1 {name=l311 lab=nk1}
+C {devices/lab_pin.sym} 1620 2800 0 1 {name=l312 lab=VDD}
+T {power-down keeper: CMC and VBP at VDD while RST is high and no phase runs, so gate leakage into the sources' drains cannot turn them on; weak, a phase gap moves CMC by a few mV} 1660 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2800 0 0 {name=MK2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2770 0 1 {name=l313 lab=nk1}
+C {devices/lab_pin.sym} 1980 2800 0 0 {name=l314 lab=P2}
+C {devices/lab_pin.sym} 2020 2830 0 1 {name=l315 lab=nk2}
+C {devices/lab_pin.sym} 2020 2800 0 1 {name=l316 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MK3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l317 lab=nk2}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l318 lab=RSTB}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l319 lab=CMC}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l320 lab=VDD}

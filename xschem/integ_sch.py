@@ -160,10 +160,8 @@ def integ1():
         d.append(cap(f"CS{side}", top_node, bot_node, unit, "Cs1: one 1 pF unit" if first else ""))
         for i in range(8):
             d.append(cap(f"CI{side}{i}", sum_node, fb, unit, "Ci1: eight units, a1 = 1/8" if first and i == 0 else ""))
-        d.append(wire(f"CW{side}1", sum_node, "5f", "estimated wire loads" if first else ""))
-        d.append(wire(f"CW{side}2", fb, "5f"))
-        d.append(wire(f"CW{side}3", bot_node, "5f"))
-        d.append(wire(f"CW{side}4", "OUTP" if first else "OUTN", "3f"))
+        # no estimated wire loads: integ1 is drawn, its wiring comes from the extraction, and LVS
+        # would count the kit's cparasitic as an ideal element
     d += cmfb_and_reset(p)
     return d
 

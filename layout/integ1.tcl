@@ -1,0 +1,313 @@
+# integ1, the first integrator: OTA1, its SC CMFB and switches over one cap_cmim array.
+# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/integ1.tcl  (writes build/layout/integ1.gds)
+# Devices are the kit's generators, one finger a unit; nets run on hand-placed wires:
+# Metal3 channel tracks (one per net), Metal2 risers from the row below, Metal4 from the row above,
+# Metal4 buses between cap rows and Metal2 trunks on the array's left side.
+
+set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
+file mkdir $out
+namespace import ::tcl::mathop::*
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    paint $layer
+}
+# a square cut of via type t with pads on the two metals it joins
+proc cut {t x y {pw 0.3} {ph 0.5}} {
+    set lo [dict get {via1 m1 via2 m2 via3 m3 via4 m4 via5 m5} $t]
+    set hi [dict get {via1 m2 via2 m3 via3 m4 via4 m5 via5 m6} $t]
+    set s [expr {$t eq "via5" ? 0.31 : 0.1}]
+    if {$t eq "via1"} { rect m1 [- $x 0.15] [- $y 0.15] [+ $x 0.15] [+ $y 0.15] } \
+    else { rect $lo [- $x [/ $pw 2]] [- $y [/ $ph 2]] [+ $x [/ $pw 2]] [+ $y [/ $ph 2]] }
+    rect $hi [- $x [/ $pw 2]] [- $y [/ $ph 2]] [+ $x [/ $pw 2]] [+ $y [/ $ph 2]]
+    rect $t [- $x $s] [- $y $s] [+ $x $s] [+ $y $s]
+}
+
+# ---------------------------------------------------------------- device cells, made once
+# pin points (um, cell origin at the device centre) as the generator draws one finger:
+# D and S contacts at -/+ (l/2 + 0.19), the gate contact above; narrower than a contact, a dogbone
+load _gen -silent
+array set CELL {}
+set KEYS {cap/25.77/25.77 n/3/8 n/10/2 n/8/8 n/0.15/15 n/0.3/0.13 n/1/0.13
+    p/6/3 p/6/1 p/0.15/3 p/0.15/5 p/1/0.13}
+foreach key $KEYS {
+    lassign [split $key /] t w l
+    set before [cellname list children _gen]
+    box values 0 0 0 0
+    if {$t eq "cap"} {
+        magic::gencell sg13g2::cap_cmim c[llength $before] w $w l $l doports 0
+        set pins {}
+    } else {
+        magic::gencell sg13g2::sg13_lv_${t}mos d[llength $before] w $w l $l nf 1 guard 0 \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+        if {$w < 0.3} {
+            set dx [expr {$l / 2.0 + 0.22}]; set dy -0.1; set gy 0.205
+        } else {
+            set dx [expr {$l / 2.0 + 0.19}]; set dy -0.095; set gy [expr {$w / 2.0 + 0.125}]
+        }
+        set pins [dict create D [list [expr {-$dx}] $dy] S [list $dx $dy] G [list 0 $gy]]
+    }
+    foreach c [cellname list children _gen] { if {$c ni $before} { set cn $c } }
+    set CELL($key) [list $cn {} $pins]
+}
+foreach key $KEYS {
+    lassign $CELL($key) cn bb pins
+    load $cn
+    select top cell
+    set CELL($key) [list $cn [box values] $pins]
+}
+proc devcell {key} { global CELL; return $CELL($key) }
+load integ1 -silent
+
+# ---------------------------------------------------------------- channel nets
+set NETS {VSS VDD SUMP SUMN FBP FBN OUTP OUTN CMC TP TN BP BN RC RP RN VCM INP INN REFP REFN
+    IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB FP FN TAIL SP SN VBP VBPC VBN VBNC
+    nb0 nla nlb nk1 nk2}
+
+# ---------------------------------------------------------------- cap array
+# 6 x 4 active units, common centroid (each unit's mirror through the centre is its partner),
+# one ring of dummies; top plate net / bottom plate net per unit
+set CAPW 25.77
+set PX 30.0
+set CAPH 26.97
+set GAP 14.4
+set PY [expr {$CAPH + $GAP}]
+set XA 24.0
+set U(CIP) {SUMP FBP}; set U(CIN) {SUMN FBN}; set U(CSP) {TP BP}; set U(CSN) {TN BN}
+set U(CCP) {CMC FBP}; set U(CCN) {CMC FBN}; set U(CRP) {RC RP}; set U(CRN) {RC RN}; set U(D) {VSS VSS}
+set ROWS {
+    {CIP CIN CSP CCP CIP CIN}
+    {CIN CIP CRP D   CIN CIP}
+    {CIP CIN D   CRN CIP CIN}
+    {CIN CIP CCN CSN CIN CIP}
+}
+proc unitat {c r} {
+    global ROWS
+    if {$c < 0 || $c > 5 || $r < 0 || $r > 3} { return D }
+    return [lindex $ROWS $r $c]
+}
+proc rowy {r} { global PY GAP; expr {($r + 1) * $PY + $GAP} }
+proc gapy {gp} { global PY; expr {($gp + 2) * $PY} }
+# gap gp lies below row gp+1: top nets of row gp, bottom nets of row gp+1
+for {set gp -2} {$gp <= 4} {incr gp} {
+    set ns {}
+    for {set c -1} {$c <= 6} {incr c} {
+        if {$gp >= -1} { lappend ns [lindex $U([unitat $c $gp]) 0] }
+        if {$gp <= 3} { lappend ns [lindex $U([unitat $c [expr {$gp + 1}]]) 1] }
+    }
+    set GN($gp) [lsort -unique $ns]
+}
+proc gtrack {gp net} {
+    global GN
+    expr {[gapy $gp] + 1.2 + 1.2 * [lsearch $GN($gp) $net]}
+}
+set TRUNKS {VSS SUMP SUMN FBP FBN CMC TP TN BP BN RC RP RN}
+proc trunkx {net} { global TRUNKS; expr {1.5 + 1.5 * [lsearch $TRUNKS $net]} }
+set XARR1 [expr {$XA + 8 * $PX}]
+
+lassign [devcell cap/$CAPW/$CAPW] capcell
+for {set r -1} {$r <= 4} {incr r} {
+    for {set c -1} {$c <= 6} {incr c} {
+        lassign $U([unitat $c $r]) tnet bnet
+        set xc [expr {$XA + ($c + 1) * $PX + $PX / 2}]
+        set yc [expr {[rowy $r] + $CAPH / 2}]
+        getcell $capcell child 0 0 parent [g $xc]um [g $yc]um
+        # top plate: TopMetal1 stub north to its bus in the gap above, down to Metal4
+        set ty [gtrack $r $tnet]
+        set x [expr {$xc - 8}]
+        rect m6 [- $x 0.82] [+ $yc 12.0] [+ $x 0.82] [+ $ty 0.82]
+        cut via5 $x $ty 1.0 1.0
+        cut via4 $x $ty 1.0 0.6
+        # bottom plate: Metal5 stub south to its bus in the gap below
+        set by [gtrack [expr {$r - 1}] $bnet]
+        set x [expr {$xc + 8}]
+        rect m5 [- $x 0.5] [- $by 0.5] [+ $x 0.5] [- $yc 13.0]
+        cut via4 $x $by 1.0 0.6
+    }
+}
+# buses, and their drops onto the trunks
+for {set gp -2} {$gp <= 4} {incr gp} {
+    foreach net $GN($gp) {
+        set y [gtrack $gp $net]
+        set xt [trunkx $net]
+        rect m4 [- $xt 0.3] [- $y 0.3] [- $XARR1 2] [+ $y 0.3]
+        cut via3 $xt $y 0.5 0.5
+        cut via2 $xt $y 0.5 0.5
+        if {![info exists TLO($net)] || $y < $TLO($net)} { set TLO($net) $y }
+    }
+}
+set YARR1 [expr {[gapy 4] + $GAP}]
+
+# ---------------------------------------------------------------- transistor rows
+# item: {type w l D G S} ; dummies have every terminal on their rail
+set YGB [expr {$YARR1 + 13.5}]
+set YC0 [expr {$YGB + 2.5}]
+set YC1 [expr {$YC0 + 0.6 * [llength $NETS]}]
+set YGT [expr {$YC1 + 2.5}]
+proc track {net} {
+    global NETS YC0
+    set i [lsearch $NETS $net]
+    if {$i < 0} { error "no track for $net" }
+    expr {$YC0 + 0.3 + 0.6 * $i}
+}
+set XR0 [expr {1.5 + 1.5 * [llength $TRUNKS] + 1.5}]
+
+# pins of one placed device: {x y net layer-of-riser}
+proc place {item x side} {
+    lassign $item t w l nd ng ns
+    lassign [devcell $t/$w/$l] cn bb pins
+    lassign [dict get $pins D] dx dy
+    lassign [dict get $pins S] sx sy
+    lassign [dict get $pins G] gx gy
+    # S/D via below the gate pad's reach; gate via on the pad, or on an escape left of D
+    set top [expr {$gy - 0.08 - 0.22 - 0.15}]
+    set pl [list [list $dx [expr {min($dy, $top)}] $nd] [list $sx [expr {min($sy, $top)}] $ns]]
+    set lx0 [lindex $bb 0]
+    set esc {}
+    if {$l < 1} {
+        set ex [expr {$dx - 0.58}]
+        set esc [list [- $ex 0.15] [- $gy 0.08] $gx [+ $gy 0.08]]
+        lappend pl [list $ex $gy $ng]
+        set lx0 [expr {min($lx0, $ex - 0.15)}]
+    } else {
+        lappend pl [list $gx $gy $ng]
+    }
+    set lx1 [lindex $bb 2]
+    global YGB YGT
+    if {$side eq "b"} {
+        set ox [expr {$x - $lx0}]
+        set oy [expr {$YGB - $gy}]
+        getcell $cn child 0 0 parent [g $ox]um [g $oy]um
+        set sg 1; set next [expr {$ox + $lx1}]
+        set ylo [expr {$oy + [lindex $bb 1]}]; set yhi [expr {$oy + [lindex $bb 3]}]
+    } else {
+        set ox [expr {$x + $lx1}]
+        set oy [expr {$YGT + $gy}]
+        getcell $cn 180 child 0 0 parent [g $ox]um [g $oy]um
+        set sg -1; set next [expr {$ox - $lx0}]
+        set ylo [expr {$oy - [lindex $bb 3]}]; set yhi [expr {$oy - [lindex $bb 1]}]
+    }
+    if {$esc ne ""} {
+        lassign $esc a b c d
+        rect m1 [expr {$ox + $sg * $a}] [expr {$oy + $sg * $b}] [expr {$ox + $sg * $c}] [expr {$oy + $sg * $d}]
+    }
+    set out {}
+    foreach p $pl {
+        lassign $p px py net
+        lappend out [list [expr {$ox + $sg * $px}] [expr {$oy + $sg * $py}] $net]
+    }
+    return [list $next $ylo $yhi $out]
+}
+
+proc riser {x y net side} {
+    set ty [track $net]
+    if {$side eq "b"} {
+        cut via1 $x $y
+        rect m2 [- $x 0.15] [- $y 0.25] [+ $x 0.15] [+ $ty 0.15]
+        cut via2 $x $ty 0.3 0.3
+    } else {
+        cut via1 $x $y
+        cut via2 $x $y
+        cut via3 $x $y
+        rect m4 [- $x 0.15] [- $ty 0.15] [+ $x 0.15] [+ $y 0.25]
+        cut via3 $x $ty 0.3 0.3
+    }
+}
+
+# a segment: devices in one guard ring (ptap for n, n-well with ntap for p), tied to its rail
+proc segment {side kind items x} {
+    set x0 $x
+    set x [expr {$x + 2.0}]
+    set ylo 1e9; set yhi -1e9
+    set allpins {}
+    foreach it $items {
+        lassign [place $it $x $side] x a b pins
+        set x [expr {$x + 0.6}]
+        set ylo [expr {min($ylo, $a)}]; set yhi [expr {max($yhi, $b)}]
+        foreach p $pins { lappend allpins $p }
+    }
+    set x1 [expr {$x + 1.4}]
+    global YGB YGT
+    if {$side eq "b"} { set r0 [expr {$ylo - 1.0}]; set r1 [expr {$YGB + 1.2}]; set ry $r1 } \
+    else { set r0 [expr {$YGT - 1.2}]; set r1 [expr {$yhi + 1.0}]; set ry $r0 }
+    box values [g $x0]um [g $r0]um [g $x1]um [g $r1]um
+    if {$kind eq "n"} { sg13g2::subconn_guard_draw; set rail VSS } \
+    else { sg13g2::nwell_draw; set rail VDD }
+    lappend allpins [list [expr {$x0 + 0.6}] $ry $rail]
+    foreach p $allpins {
+        lassign $p px py net
+        riser $px $py $net $side
+    }
+    return [expr {$x1 + 4.0}]
+}
+
+proc useq {seq map} {
+    set out {}
+    foreach s $seq { lappend out [dict get $map $s] }
+    return $out
+}
+
+# NMOS mirror 3/8: MBN at the centre, MT, MNSP, MNSN interdigitated about it, dummies at the ends
+set nm {D {n 3 8 VSS VSS VSS} T {n 3 8 TAIL VBN VSS} P {n 3 8 SP VBN VSS}
+        N {n 3 8 SN VBN VSS} B {n 3 8 VBN VBN VSS}}
+set half {T P T N T P T N T P T N}
+set seq [concat D $half B [lreverse $half] D]
+set x [segment b n [useq $seq $nm] $XR0]
+# input pair 10/2, ABBAABBA with dummies
+set ip {D {n 10 2 VSS VSS VSS} A {n 10 2 FP SUMP TAIL} B {n 10 2 FN SUMN TAIL}}
+set x [segment b n [useq {D A B B A A B B A D} $ip] $x]
+# NMOS cascodes 8/8, ABBAABBA with dummies
+set nc {D {n 8 8 VSS VSS VSS} A {n 8 8 OUTP VBNC SP} B {n 8 8 OUTN VBNC SN}}
+set x [segment b n [useq {D A B B A A B B A D} $nc] $x]
+set XB1 $x
+
+# PMOS mirror 6/3: bias units at the centre, MPSP/MPSN interleaved about them
+set pm {D {p 6 3 VDD VDD VDD} A {p 6 3 FP CMC VDD} B {p 6 3 FN CMC VDD} Q {p 6 3 VBP VBP VDD}
+        C {p 6 3 VBN VBP VDD} E {p 6 3 VBNC VBP VDD}}
+set seq [concat D A B A B A B A B A B A B A C Q Q E B A B A B A B A B A B A B D]
+set x [segment t p [useq $seq $pm] $XR0]
+# PMOS cascodes 6/1, ABBAABBA with dummies
+set pc {D {p 6 1 VDD VDD VDD} A {p 6 1 OUTP VBPC FP} B {p 6 1 OUTN VBPC FN}}
+set x [segment t p [useq {D A B B A A B B A D} $pc] $x]
+# bias diode, keeper, PMOS switch halves
+set TG {
+    S1P {BP INP P1D P1DB} S3P {BP REFP DP DPB} S4P {BP REFN DN DNB} S2P {TP VCM P1 P1B}
+    S5P {TP SUMP P2 P2B} S1N {BN INN P1D P1DB} S3N {BN REFN DP DPB} S4N {BN REFP DN DNB}
+    S2N {TN VCM P1 P1B} S5N {TN SUMN P2 P2B} R1P {RP FBP P1 P1B} R1N {RN FBN P1 P1B}
+    R2P {RP VCM P2 P2B} R2N {RN VCM P2 P2B} T1P {SUMP FBP RST RSTB} T1N {SUMN FBN RST RSTB}
+    T2P {RP FBP RST RSTB} T2N {RN FBN RST RSTB} T3P {TP SUMP RST RSTB} T3N {TN SUMN RST RSTB}
+}
+set its [list {p 0.15 3 VBPC VBPC VDD} {p 0.15 5 nk1 P1 VDD} {p 0.15 5 nk2 P2 nk1} \
+    {p 0.15 5 CMC RSTB nk2} {p 1 0.13 RC P1B CMC} {p 1 0.13 RC P2B VBP} {p 1 0.13 CMC RSTB VBP}]
+dict for {n v} $TG { lassign $v a b gn gp; lappend its [list p 1 0.13 $a $gp $b] }
+set x [segment t p $its $x]
+# NMOS bias devices and switch halves
+set its [list {n 0.15 15 VBNC VBNC VSS} {n 0.3 0.13 IB1 IB1 nb0} {n 0.3 0.13 IB1 IB1 nb0} \
+    {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 VBP IB1 nla} \
+    {n 0.3 0.13 nla IB1 VSS} {n 0.3 0.13 VBPC IB1 nlb} {n 0.3 0.13 nlb IB1 VSS}]
+dict for {n v} $TG { lassign $v a b gn gp; lappend its [list n 1 0.13 $a $gn $b] }
+set x [segment t n $its $x]
+set XR [expr {max($x, $XB1, $XARR1)}]
+
+# ---------------------------------------------------------------- channel tracks, trunks, ports
+foreach net $NETS {
+    set y [track $net]
+    rect m3 0.5 [- $y 0.15] $XR [+ $y 0.15]
+}
+foreach net $TRUNKS {
+    set xt [trunkx $net]
+    set y [track $net]
+    rect m2 [- $xt 0.15] [- $TLO($net) 0.25] [+ $xt 0.15] [+ $y 0.15]
+    cut via2 $xt $y 0.3 0.3
+}
+foreach port {VDD VSS INP INN REFP REFN VCM IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
+        OUTP OUTN FBP FBN SUMP SUMN CMC} {
+    set y [track $port]
+    box values 0.6um [g [- $y 0.1]]um 0.8um [g [+ $y 0.1]]um
+    label $port c m3
+}
+
+select top cell
+puts "integ1 bbox [box values]"
+gds write $out/integ1.gds
+quit -noprompt

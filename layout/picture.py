@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+"""Draws a GDS, all levels, in the kit's layer colours: picture.py IN.gds OUT.png [width]."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main(gds, png, width=900):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width())
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2], *(int(a) for a in sys.argv[3:]))
