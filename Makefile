@@ -15,7 +15,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists seq layout picture test signoff clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 

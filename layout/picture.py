@@ -17,9 +17,10 @@ def main(gds, png, width=900):
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
