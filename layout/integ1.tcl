@@ -1,8 +1,5 @@
-# integ1, the first integrator: OTA1, its SC CMFB and switches over one cap_cmim array.
-# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/integ1.tcl  (writes build/layout/integ1.gds)
-# Devices are the kit's generators, one finger a unit; nets run on hand-placed wires:
-# Metal3 channel tracks (one per net), Metal2 risers from the row below, Metal4 from the row above,
-# Metal4 buses between cap rows and Metal2 trunks on the array's left side.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ1.tcl
+# writes build/layout/integ1.gds, or into $OUT
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
@@ -60,17 +57,20 @@ proc devcell {key} { global CELL; return $CELL($key) }
 load integ1 -silent
 
 # ---------------------------------------------------------------- channel nets
-set NETS {VSS VDD SUMP SUMN FBP FBN OUTP OUTN CMC TP TN BP BN RC RP RN VCM INP INN REFP REFN
-    IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB FP FN TAIL SP SN VBP VBPC VBN VBNC
+# Metal3 tracks, one a net: Metal2 risers from the row below, Metal4 from the row above
+# high-impedance nets between quiet ones; switched nets last
+set NETS {VSS SUMP VDD SUMN VCM TP REFP TN REFN CMC VBP RC VBN IB1 VBPC OUTP FBP FP TAIL FN FBN
+    OUTN VBNC BP BN RP RN INP INN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB SP SN
     nb0 nla nlb nk1 nk2}
 
 # ---------------------------------------------------------------- cap array
 # 6 x 4 active units, common centroid (each unit's mirror through the centre is its partner),
-# one ring of dummies; top plate net / bottom plate net per unit
+# one ring of dummies; top plate net / bottom plate net per unit;
+# Metal4 buses in the gaps between rows, Metal2 trunks left of the array
 set CAPW 25.77
 set PX 30.0
 set CAPH 26.97
-set GAP 14.4
+set GAP 16.4
 set PY [expr {$CAPH + $GAP}]
 set XA 24.0
 set U(CIP) {SUMP FBP}; set U(CIN) {SUMN FBN}; set U(CSP) {TP BP}; set U(CSN) {TN BN}
@@ -95,11 +95,13 @@ for {set gp -2} {$gp <= 4} {incr gp} {
         if {$gp >= -1} { lappend ns [lindex $U([unitat $c $gp]) 0] }
         if {$gp <= 3} { lappend ns [lindex $U([unitat $c [expr {$gp + 1}]]) 1] }
     }
-    set GN($gp) [lsort -unique $ns]
+    # a VSS bus beside every signal bus
+    set GN($gp) VSS
+    foreach n [lsort -unique $ns] { if {$n ne "VSS"} { lappend GN($gp) $n VSS } }
 }
 proc gtrack {gp net} {
     global GN
-    expr {[gapy $gp] + 1.2 + 1.2 * [lsearch $GN($gp) $net]}
+    expr {[gapy $gp] + 1.0 + 1.0 * [lsearch $GN($gp) $net]}
 }
 set TRUNKS {VSS SUMP SUMN FBP FBN CMC TP TN BP BN RC RP RN}
 proc trunkx {net} { global TRUNKS; expr {1.5 + 1.5 * [lsearch $TRUNKS $net]} }
@@ -115,22 +117,28 @@ for {set r -1} {$r <= 4} {incr r} {
         # top plate: TopMetal1 stub north to its bus in the gap above, down to Metal4
         set ty [gtrack $r $tnet]
         set x [expr {$xc - 8}]
+        set XEND($r,$tnet) $x
         rect m6 [- $x 0.82] [+ $yc 12.0] [+ $x 0.82] [+ $ty 0.82]
         cut via5 $x $ty 1.0 1.0
         cut via4 $x $ty 1.0 0.6
         # bottom plate: Metal5 stub south to its bus in the gap below
         set by [gtrack [expr {$r - 1}] $bnet]
         set x [expr {$xc + 8}]
+        set XEND([expr {$r - 1}],$bnet) $x
         rect m5 [- $x 0.5] [- $by 0.5] [+ $x 0.5] [- $yc 13.0]
         cut via4 $x $by 1.0 0.6
     }
 }
 # buses, and their drops onto the trunks
 for {set gp -2} {$gp <= 4} {incr gp} {
+    set i 0
     foreach net $GN($gp) {
-        set y [gtrack $gp $net]
+        set y [expr {[gapy $gp] + 1.0 + 1.0 * $i}]
+        incr i
         set xt [trunkx $net]
-        rect m4 [- $xt 0.3] [- $y 0.3] [- $XARR1 2] [+ $y 0.3]
+        # a bus ends at its last stub; shields run the array's width
+        set xe [expr {[info exists XEND($gp,$net)] && $net ne "VSS" ? $XEND($gp,$net) + 0.5 : $XARR1 - 2}]
+        rect m4 [- $xt 0.25] [- $y 0.25] $xe [+ $y 0.25]
         cut via3 $xt $y 0.5 0.5
         cut via2 $xt $y 0.5 0.5
         if {![info exists TLO($net)] || $y < $TLO($net)} { set TLO($net) $y }
@@ -199,7 +207,13 @@ proc place {item x side} {
     return [list $next $ylo $yhi $out]
 }
 
+proc reach {net x} {
+    global XLO XHI
+    if {![info exists XLO($net)] || $x < $XLO($net)} { set XLO($net) $x }
+    if {![info exists XHI($net)] || $x > $XHI($net)} { set XHI($net) $x }
+}
 proc riser {x y net side} {
+    reach $net $x
     set ty [track $net]
     if {$side eq "b"} {
         cut via1 $x $y
@@ -290,9 +304,14 @@ set x [segment t n $its $x]
 set XR [expr {max($x, $XB1, $XARR1)}]
 
 # ---------------------------------------------------------------- channel tracks, trunks, ports
+set PORTS {VDD VSS INP INN REFP REFN VCM IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
+    OUTP OUTN FBP FBN SUMP SUMN CMC}
+foreach net $TRUNKS { reach $net [trunkx $net] }
+foreach net $PORTS { reach $net 0.5 }
+# a track runs from its first connection to its last
 foreach net $NETS {
     set y [track $net]
-    rect m3 0.5 [- $y 0.15] $XR [+ $y 0.15]
+    rect m3 [- $XLO($net) 0.3] [- $y 0.15] [+ $XHI($net) 0.3] [+ $y 0.15]
 }
 foreach net $TRUNKS {
     set xt [trunkx $net]
@@ -300,8 +319,7 @@ foreach net $TRUNKS {
     rect m2 [- $xt 0.15] [- $TLO($net) 0.25] [+ $xt 0.15] [+ $y 0.15]
     cut via2 $xt $y 0.3 0.3
 }
-foreach port {VDD VSS INP INN REFP REFN VCM IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
-        OUTP OUTN FBP FBN SUMP SUMN CMC} {
+foreach port $PORTS {
     set y [track $port]
     box values 0.6um [g [- $y 0.1]]um 0.8um [g [+ $y 0.1]]um
     label $port c m3

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws a GDS, all levels, in the kit's layer colours: picture.py IN.gds OUT.png [width]."""
+# picture.py IN.gds OUT.png [width]: all levels, the kit's layer colours
 
 import os
 import sys

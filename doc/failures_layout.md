@@ -16,4 +16,15 @@
   well; with only bias, integ1, integ2 and clkgen listed, comp was an unknown subcircuit (schematic
   runs void), so comp is listed too. Kind analog then still measures the row only when every cell its
   bench holds is drawn ('integ2 has no layout yet; not measured'): a tool limit, entered in pending with
-  the figures from a kind-models run on the extracted integ1 (85.8, 91.1, 85.1 deg at tt, ss, ff).
+  the figures from a kind-models run on the extracted integ1.
+- **Summing nodes coupled to each other and to the opposite output.** The first extraction gave
+  162 fF from SUMP to SUMN and 73 fF from SUMN to FBP (against 3 fF from SUMP to FBN): the cap array's
+  buses lay side by side in alphabetical order over the array's whole width, and the Metal3 channel
+  ran every track over the block's width with SUMP beside SUMN. Fix: a VSS bus beside every signal bus
+  in the array, each bus and track cut to its own extent, and the channel ordered so that each
+  high-impedance net has a quiet neighbour: 23 fF SUMP to SUMN, 10 and 3 fF to the opposite outputs.
+- **ota1_loop void at tt on the shielded extraction.** The loop margins are printed (85.5 deg), then
+  the output-range DC sweep fails at its first point, vdm = -1.3 V ('Timestep too small; trouble with
+  node vcm'), with the PSP models' known convergence trouble; the earlier extraction happened to pass.
+  Capacitance plays no part in a DC sweep, so the layout cannot cure it; started at vdm = 0 the same
+  sweep converges. Fix (in the bench): sweep outwards from 0 in two halves.
