@@ -27,4 +27,4 @@
   the output-range DC sweep fails at its first point, vdm = -1.3 V ('Timestep too small; trouble with
   node vcm'), with the PSP models' known convergence trouble; the earlier extraction happened to pass.
   Capacitance plays no part in a DC sweep, so the layout cannot cure it; started at vdm = 0 the same
-  sweep converges. Fix (in the bench): sweep outwards from 0 in two halves.
+  sweep converges. Fix, not yet made (the bench is being reworked): sweep outwards from 0 in two halves.
