@@ -56,23 +56,66 @@ foreach key $KEYS {
 proc devcell {key} { global CELL; return $CELL($key) }
 load integ1 -silent
 
-# ---------------------------------------------------------------- channel nets
-# Metal3 tracks, one a net: Metal2 risers from the row below, Metal4 from the row above
+# ---------------------------------------------------------------- nets
 # high-impedance nets between quiet ones; switched nets last
-set NETS {VSS SUMP VDD SUMN VCM TP REFP TN REFN CMC VBP RC VBN IB1 VBPC OUTP FBP FP TAIL FN FBN
-    OUTN VBNC BP BN RP RN INP INN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB SP SN
+set NETS {VSS SUMP VDD SUMN VCM TP REFP TN REFN CMC VBP RC VBN IB1 VBNC FP OUTP FBP TAIL FBN
+    OUTN FN VBPC BP BN RP RN INP INN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB SP SN
     nb0 nla nlb nk1 nk2}
+set PORTS {VDD VSS INP INN REFP REFN VCM IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
+    OUTP OUTN FBP FBN SUMP SUMN CMC}
 
-# ---------------------------------------------------------------- cap array
+# ---------------------------------------------------------------- transistor segments
+# item: {type w l D G S}; dummies have every terminal on their rail
+proc useq {seq map} {
+    set out {}
+    foreach s $seq { lappend out [dict get $map $s] }
+    return $out
+}
+# NMOS mirror 3/8: MBN at the centre, MT, MNSP, MNSN interdigitated about it, dummies at the ends
+set nm {D {n 3 8 VSS VSS VSS} T {n 3 8 TAIL VBN VSS} P {n 3 8 SP VBN VSS}
+        N {n 3 8 SN VBN VSS} B {n 3 8 VBN VBN VSS}}
+set half {T P T N T P T N T P T N}
+set S_nmirror [useq [concat D $half B [lreverse $half] D] $nm]
+# input pair 10/2, ABBAABBA with dummies
+set S_pair [useq {D A B B A A B B A D} {D {n 10 2 VSS VSS VSS} A {n 10 2 FP SUMP TAIL} B {n 10 2 FN SUMN TAIL}}]
+# NMOS cascodes 8/8, ABBAABBA with dummies
+set S_ncasc [useq {D A B B A A B B A D} {D {n 8 8 VSS VSS VSS} A {n 8 8 OUTP VBNC SP} B {n 8 8 OUTN VBNC SN}}]
+# PMOS mirror 6/3: bias units at the centre, MPSP/MPSN interleaved about them
+set pm {D {p 6 3 VDD VDD VDD} A {p 6 3 FP CMC VDD} B {p 6 3 FN CMC VDD} Q {p 6 3 VBP VBP VDD}
+        C {p 6 3 VBN VBP VDD} E {p 6 3 VBNC VBP VDD}}
+set S_pmirror [useq [concat D A B A B A B A B A B A B A C Q Q E B A B A B A B A B A B A B D] $pm]
+# PMOS cascodes 6/1, ABBAABBA with dummies; the PMOS cascode bias diode and the keeper beside them
+set S_pcasc [concat [useq {D A B B A A B B A D} {D {p 6 1 VDD VDD VDD} A {p 6 1 OUTP VBPC FP} B {p 6 1 OUTN VBPC FN}}] \
+    [list {p 0.15 3 VBPC VBPC VDD} {p 0.15 5 nk1 P1 VDD} {p 0.15 5 nk2 P2 nk1} {p 0.15 5 CMC RSTB nk2}]]
+# transmission gates {a b gate gate_bar}
+set TG {
+    S1P {BP INP P1D P1DB} S3P {BP REFP DP DPB} S4P {BP REFN DN DNB} S2P {TP VCM P1 P1B}
+    S5P {TP SUMP P2 P2B} S1N {BN INN P1D P1DB} S3N {BN REFN DP DPB} S4N {BN REFP DN DNB}
+    S2N {TN VCM P1 P1B} S5N {TN SUMN P2 P2B} R1P {RP FBP P1 P1B} R1N {RN FBN P1 P1B}
+    R2P {RP VCM P2 P2B} R2N {RN VCM P2 P2B} T1P {SUMP FBP RST RSTB} T1N {SUMN FBN RST RSTB}
+    T2P {RP FBP RST RSTB} T2N {RN FBN RST RSTB} T3P {TP SUMP RST RSTB} T3N {TN SUMN RST RSTB}
+}
+set S_psw [list {p 1 0.13 RC P1B CMC} {p 1 0.13 RC P2B VBP} {p 1 0.13 CMC RSTB VBP}]
+dict for {n v} $TG { lassign $v a b gn gp; lappend S_psw [list p 1 0.13 $a $gp $b] }
+# NMOS bias devices and switch halves
+set S_nsw [list {n 0.15 15 VBNC VBNC VSS} {n 0.3 0.13 IB1 IB1 nb0} {n 0.3 0.13 IB1 IB1 nb0} \
+    {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 VBP IB1 nla} \
+    {n 0.3 0.13 nla IB1 VSS} {n 0.3 0.13 VBPC IB1 nlb} {n 0.3 0.13 nlb IB1 VSS}]
+dict for {n v} $TG { lassign $v a b gn gp; lappend S_nsw [list n 1 0.13 $a $gn $b] }
+
+# rows: {channel side kind items}; channel 1 holds the mirrors, channel 2 the rest
+set SEGS [list [list 1 b n $S_nmirror] [list 1 t p $S_pmirror] [list 1 t p $S_pcasc] \
+    [list 2 b n $S_pair] [list 2 b n $S_ncasc] [list 2 b n $S_nsw] [list 2 t p $S_psw]]
+
+# ---------------------------------------------------------------- cap array data
 # 6 x 4 active units, common centroid (each unit's mirror through the centre is its partner),
 # one ring of dummies; top plate net / bottom plate net per unit;
-# Metal4 buses in the gaps between rows, Metal2 trunks left of the array
+# Metal4 buses in the gaps between rows, dropped onto Metal2 spines left of the array
 set CAPW 25.77
 set PX 30.0
 set CAPH 26.97
 set GAP 16.4
 set PY [expr {$CAPH + $GAP}]
-set XA 24.0
 set U(CIP) {SUMP FBP}; set U(CIN) {SUMN FBN}; set U(CSP) {TP BP}; set U(CSN) {TN BN}
 set U(CCP) {CMC FBP}; set U(CCN) {CMC FBN}; set U(CRP) {RC RP}; set U(CRN) {RC RN}; set U(D) {VSS VSS}
 set ROWS {
@@ -104,8 +147,34 @@ proc gtrack {gp net} {
     expr {[gapy $gp] + 1.0 + 1.0 * [lsearch $GN($gp) $net]}
 }
 set TRUNKS {VSS SUMP SUMN FBP FBN CMC TP TN BP BN RC RP RN}
-proc trunkx {net} { global TRUNKS; expr {1.5 + 1.5 * [lsearch $TRUNKS $net]} }
+
+# ---------------------------------------------------------------- channels and spines
+# each channel has a Metal3 track for each net it serves; a net in more than one of the array and
+# the two channels has a Metal2 spine on the left, joining its buses and tracks
+foreach seg $SEGS {
+    lassign $seg ch side kind items
+    dict set CHN($ch) [expr {$kind eq "n" ? "VSS" : "VDD"}] 1
+    foreach it $items { foreach n [lrange $it 3 5] { dict set CHN($ch) $n 1 } }
+}
+foreach n $TRUNKS { dict set CHN(1) $n 1 }
+foreach n $PORTS { if {![dict exists $CHN(2) $n]} { dict set CHN(1) $n 1 } }
+foreach ch {1 2} {
+    set TRK($ch) {}
+    foreach n $NETS { if {[dict exists $CHN($ch) $n]} { lappend TRK($ch) $n } }
+}
+# a VSS shield between every two spines but beside the supplies
+set SPINES {}
+foreach n $NETS {
+    set k [expr {[dict exists $CHN(1) $n] + [dict exists $CHN(2) $n] + ($n in $TRUNKS)}]
+    if {$k < 2} continue
+    if {[llength $SPINES] && $n ni {VSS VDD} && [lindex $SPINES end] ni {VSS VDD}} { lappend SPINES VSS }
+    lappend SPINES $n
+}
+proc trunkx {net} { global SPINES; expr {1.5 + 0.8 * [lsearch $SPINES $net]} }
+set XR0 [expr {[trunkx [lindex $SPINES end]] + 2.0}]
+set XA [expr {$XR0 - 1.0}]
 set XARR1 [expr {$XA + 8 * $PX}]
+
 
 lassign [devcell cap/$CAPW/$CAPW] capcell
 for {set r -1} {$r <= 4} {incr r} {
@@ -147,21 +216,38 @@ for {set gp -2} {$gp <= 4} {incr gp} {
 set YARR1 [expr {[gapy 4] + $GAP}]
 
 # ---------------------------------------------------------------- transistor rows
-# item: {type w l D G S} ; dummies have every terminal on their rail
-set YGB [expr {$YARR1 + 13.5}]
-set YC0 [expr {$YGB + 2.5}]
-set YC1 [expr {$YC0 + 0.6 * [llength $NETS]}]
-set YGT [expr {$YC1 + 2.5}]
-proc track {net} {
-    global NETS YC0
-    set i [lsearch $NETS $net]
-    if {$i < 0} { error "no track for $net" }
-    expr {$YC0 + 0.3 + 0.6 * $i}
+proc track {net ch} {
+    global TRK YC0
+    set i [lsearch $TRK($ch) $net]
+    if {$i < 0} { error "no track for $net in channel $ch" }
+    expr {$YC0($ch) + 0.3 + 0.6 * $i}
 }
-set XR0 [expr {1.5 + 1.5 * [llength $TRUNKS] + 1.5}]
+# reach of a row beyond its gate line
+proc reach_of {ch side} {
+    global SEGS
+    set h 0
+    foreach seg $SEGS {
+        lassign $seg c s kind items
+        if {$c != $ch || $s ne $side} continue
+        foreach it $items {
+            lassign $it t w l
+            lassign [devcell $t/$w/$l] cn bb pins
+            set h [expr {max($h, [lindex [dict get $pins G] 1] - [lindex $bb 1])}]
+        }
+    }
+    return $h
+}
+set y [expr {$YARR1 + 2.0}]
+foreach ch {1 2} {
+    set YGB($ch) [expr {$y + [reach_of $ch b] + 1.5}]
+    set YC0($ch) [expr {$YGB($ch) + 2.5}]
+    set YGT($ch) [expr {$YC0($ch) + 0.6 * [llength $TRK($ch)] + 2.5}]
+    set y [expr {$YGT($ch) + [reach_of $ch t] + 3.0}]
+}
 
-# pins of one placed device: {x y net layer-of-riser}
-proc place {item x side} {
+# pins of one placed device: {x y net}
+proc place {item x side ch} {
+    global YGB YGT
     lassign $item t w l nd ng ns
     lassign [devcell $t/$w/$l] cn bb pins
     lassign [dict get $pins D] dx dy
@@ -181,16 +267,15 @@ proc place {item x side} {
         lappend pl [list $gx $gy $ng]
     }
     set lx1 [lindex $bb 2]
-    global YGB YGT
     if {$side eq "b"} {
         set ox [expr {$x - $lx0}]
-        set oy [expr {$YGB - $gy}]
+        set oy [expr {$YGB($ch) - $gy}]
         getcell $cn child 0 0 parent [g $ox]um [g $oy]um
         set sg 1; set next [expr {$ox + $lx1}]
         set ylo [expr {$oy + [lindex $bb 1]}]; set yhi [expr {$oy + [lindex $bb 3]}]
     } else {
         set ox [expr {$x + $lx1}]
-        set oy [expr {$YGT + $gy}]
+        set oy [expr {$YGT($ch) + $gy}]
         getcell $cn 180 child 0 0 parent [g $ox]um [g $oy]um
         set sg -1; set next [expr {$ox - $lx0}]
         set ylo [expr {$oy - [lindex $bb 3]}]; set yhi [expr {$oy - [lindex $bb 1]}]
@@ -207,14 +292,15 @@ proc place {item x side} {
     return [list $next $ylo $yhi $out]
 }
 
-proc reach {net x} {
+proc reach {net ch x} {
     global XLO XHI
-    if {![info exists XLO($net)] || $x < $XLO($net)} { set XLO($net) $x }
-    if {![info exists XHI($net)] || $x > $XHI($net)} { set XHI($net) $x }
+    if {![info exists XLO($ch,$net)] || $x < $XLO($ch,$net)} { set XLO($ch,$net) $x }
+    if {![info exists XHI($ch,$net)] || $x > $XHI($ch,$net)} { set XHI($ch,$net) $x }
 }
-proc riser {x y net side} {
-    reach $net $x
-    set ty [track $net]
+# Metal2 up from a row below its channel, Metal4 down from a row above
+proc riser {x y net side ch} {
+    reach $net $ch $x
+    set ty [track $net $ch]
     if {$side eq "b"} {
         cut via1 $x $y
         rect m2 [- $x 0.15] [- $y 0.25] [+ $x 0.15] [+ $ty 0.15]
@@ -229,98 +315,79 @@ proc riser {x y net side} {
 }
 
 # a segment: devices in one guard ring (ptap for n, n-well with ntap for p), tied to its rail
-proc segment {side kind items x} {
+proc segment {ch side kind items x} {
+    global YGB YGT
     set x0 $x
     set x [expr {$x + 2.0}]
     set ylo 1e9; set yhi -1e9
     set allpins {}
     foreach it $items {
-        lassign [place $it $x $side] x a b pins
+        lassign [place $it $x $side $ch] x a b pins
         set x [expr {$x + 0.6}]
         set ylo [expr {min($ylo, $a)}]; set yhi [expr {max($yhi, $b)}]
         foreach p $pins { lappend allpins $p }
     }
     set x1 [expr {$x + 1.4}]
-    global YGB YGT
-    if {$side eq "b"} { set r0 [expr {$ylo - 1.0}]; set r1 [expr {$YGB + 1.2}]; set ry $r1 } \
-    else { set r0 [expr {$YGT - 1.2}]; set r1 [expr {$yhi + 1.0}]; set ry $r0 }
+    if {$side eq "b"} { set r0 [expr {$ylo - 1.0}]; set r1 [expr {$YGB($ch) + 1.2}]; set ry $r1 } \
+    else { set r0 [expr {$YGT($ch) - 1.2}]; set r1 [expr {$yhi + 1.0}]; set ry $r0 }
     box values [g $x0]um [g $r0]um [g $x1]um [g $r1]um
     if {$kind eq "n"} { sg13g2::subconn_guard_draw; set rail VSS } \
     else { sg13g2::nwell_draw; set rail VDD }
     lappend allpins [list [expr {$x0 + 0.6}] $ry $rail]
     foreach p $allpins {
         lassign $p px py net
-        riser $px $py $net $side
+        riser $px $py $net $side $ch
     }
     return [expr {$x1 + 4.0}]
 }
 
-proc useq {seq map} {
-    set out {}
-    foreach s $seq { lappend out [dict get $map $s] }
-    return $out
+foreach seg $SEGS {
+    lassign $seg ch side kind items
+    if {![info exists XNEXT($ch,$side)]} { set XNEXT($ch,$side) $XR0 }
+    set XNEXT($ch,$side) [segment $ch $side $kind $items $XNEXT($ch,$side)]
 }
 
-# NMOS mirror 3/8: MBN at the centre, MT, MNSP, MNSN interdigitated about it, dummies at the ends
-set nm {D {n 3 8 VSS VSS VSS} T {n 3 8 TAIL VBN VSS} P {n 3 8 SP VBN VSS}
-        N {n 3 8 SN VBN VSS} B {n 3 8 VBN VBN VSS}}
-set half {T P T N T P T N T P T N}
-set seq [concat D $half B [lreverse $half] D]
-set x [segment b n [useq $seq $nm] $XR0]
-# input pair 10/2, ABBAABBA with dummies
-set ip {D {n 10 2 VSS VSS VSS} A {n 10 2 FP SUMP TAIL} B {n 10 2 FN SUMN TAIL}}
-set x [segment b n [useq {D A B B A A B B A D} $ip] $x]
-# NMOS cascodes 8/8, ABBAABBA with dummies
-set nc {D {n 8 8 VSS VSS VSS} A {n 8 8 OUTP VBNC SP} B {n 8 8 OUTN VBNC SN}}
-set x [segment b n [useq {D A B B A A B B A D} $nc] $x]
-set XB1 $x
-
-# PMOS mirror 6/3: bias units at the centre, MPSP/MPSN interleaved about them
-set pm {D {p 6 3 VDD VDD VDD} A {p 6 3 FP CMC VDD} B {p 6 3 FN CMC VDD} Q {p 6 3 VBP VBP VDD}
-        C {p 6 3 VBN VBP VDD} E {p 6 3 VBNC VBP VDD}}
-set seq [concat D A B A B A B A B A B A B A C Q Q E B A B A B A B A B A B A B D]
-set x [segment t p [useq $seq $pm] $XR0]
-# PMOS cascodes 6/1, ABBAABBA with dummies
-set pc {D {p 6 1 VDD VDD VDD} A {p 6 1 OUTP VBPC FP} B {p 6 1 OUTN VBPC FN}}
-set x [segment t p [useq {D A B B A A B B A D} $pc] $x]
-# bias diode, keeper, PMOS switch halves
-set TG {
-    S1P {BP INP P1D P1DB} S3P {BP REFP DP DPB} S4P {BP REFN DN DNB} S2P {TP VCM P1 P1B}
-    S5P {TP SUMP P2 P2B} S1N {BN INN P1D P1DB} S3N {BN REFN DP DPB} S4N {BN REFP DN DNB}
-    S2N {TN VCM P1 P1B} S5N {TN SUMN P2 P2B} R1P {RP FBP P1 P1B} R1N {RN FBN P1 P1B}
-    R2P {RP VCM P2 P2B} R2N {RN VCM P2 P2B} T1P {SUMP FBP RST RSTB} T1N {SUMN FBN RST RSTB}
-    T2P {RP FBP RST RSTB} T2N {RN FBN RST RSTB} T3P {TP SUMP RST RSTB} T3N {TN SUMN RST RSTB}
+# ---------------------------------------------------------------- tracks, spines, ports
+foreach net $SPINES {
+    foreach ch {1 2} { if {[dict exists $CHN($ch) $net]} { reach $net $ch [trunkx $net] } }
 }
-set its [list {p 0.15 3 VBPC VBPC VDD} {p 0.15 5 nk1 P1 VDD} {p 0.15 5 nk2 P2 nk1} \
-    {p 0.15 5 CMC RSTB nk2} {p 1 0.13 RC P1B CMC} {p 1 0.13 RC P2B VBP} {p 1 0.13 CMC RSTB VBP}]
-dict for {n v} $TG { lassign $v a b gn gp; lappend its [list p 1 0.13 $a $gp $b] }
-set x [segment t p $its $x]
-# NMOS bias devices and switch halves
-set its [list {n 0.15 15 VBNC VBNC VSS} {n 0.3 0.13 IB1 IB1 nb0} {n 0.3 0.13 IB1 IB1 nb0} \
-    {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 nb0 IB1 VSS} {n 0.3 0.13 VBP IB1 nla} \
-    {n 0.3 0.13 nla IB1 VSS} {n 0.3 0.13 VBPC IB1 nlb} {n 0.3 0.13 nlb IB1 VSS}]
-dict for {n v} $TG { lassign $v a b gn gp; lappend its [list n 1 0.13 $a $gn $b] }
-set x [segment t n $its $x]
-set XR [expr {max($x, $XB1, $XARR1)}]
-
-# ---------------------------------------------------------------- channel tracks, trunks, ports
-set PORTS {VDD VSS INP INN REFP REFN VCM IB1 P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB
-    OUTP OUTN FBP FBN SUMP SUMN CMC}
-foreach net $TRUNKS { reach $net [trunkx $net] }
-foreach net $PORTS { reach $net 0.5 }
+foreach net $PORTS {
+    set ch [expr {[dict exists $CHN(1) $net] ? 1 : 2}]
+    reach $net $ch 0.5
+    set PCH($net) $ch
+}
+set YTOP [track [lindex $TRK(2) end] 2]
+set i 0
+foreach net $SPINES {
+    set xt [expr {1.5 + 0.8 * $i}]
+    incr i
+    if {$net eq "VSS" && $xt != [trunkx VSS]} {
+        # shield
+        foreach ch {1 2} { reach VSS $ch $xt; cut via2 $xt [track VSS $ch] 0.3 0.3 }
+        rect m2 [- $xt 0.15] [- $TLO(VSS) 0.25] [+ $xt 0.15] [+ $YTOP 0.25]
+        continue
+    }
+    set ys {}
+    if {[info exists TLO($net)]} { lappend ys $TLO($net) }
+    foreach ch {1 2} {
+        if {[dict exists $CHN($ch) $net]} {
+            set y [track $net $ch]
+            lappend ys $y
+            cut via2 $xt $y 0.3 0.3
+        }
+    }
+    set ys [lsort -real $ys]
+    rect m2 [- $xt 0.15] [- [lindex $ys 0] 0.25] [+ $xt 0.15] [+ [lindex $ys end] 0.25]
+}
 # a track runs from its first connection to its last
-foreach net $NETS {
-    set y [track $net]
-    rect m3 [- $XLO($net) 0.3] [- $y 0.15] [+ $XHI($net) 0.3] [+ $y 0.15]
-}
-foreach net $TRUNKS {
-    set xt [trunkx $net]
-    set y [track $net]
-    rect m2 [- $xt 0.15] [- $TLO($net) 0.25] [+ $xt 0.15] [+ $y 0.15]
-    cut via2 $xt $y 0.3 0.3
+foreach ch {1 2} {
+    foreach net $TRK($ch) {
+        set y [track $net $ch]
+        rect m3 [- $XLO($ch,$net) 0.3] [- $y 0.15] [+ $XHI($ch,$net) 0.3] [+ $y 0.15]
+    }
 }
 foreach port $PORTS {
-    set y [track $port]
+    set y [track $port $PCH($port)]
     box values 0.6um [g [- $y 0.1]]um 0.8um [g [+ $y 0.1]]um
     label $port c m3
 }

@@ -23,8 +23,14 @@
   ran every track over the block's width with SUMP beside SUMN. Fix: a VSS bus beside every signal bus
   in the array, each bus and track cut to its own extent, and the channel ordered so that each
   high-impedance net has a quiet neighbour: 23 fF SUMP to SUMN, 10 and 3 fF to the opposite outputs.
-- **ota1_loop void at tt on the shielded extraction.** The loop margins are printed (85.5 deg), then
-  the output-range DC sweep fails at its first point, vdm = -1.3 V ('Timestep too small; trouble with
-  node vcm'), with the PSP models' known convergence trouble; the earlier extraction happened to pass.
-  Capacitance plays no part in a DC sweep, so the layout cannot cure it; started at vdm = 0 the same
-  sweep converges. Fix, not yet made (the bench is being reworked): sweep outwards from 0 in two halves.
+- **Spines coupled what the channels kept apart.** Folding the rows onto two channels (133,000 um2
+  to 107,500 with the shields) joined the channels and the array by Metal2 spines side by side over 360 um: TP took
+  19 fF from SUMN and OUTP 62 fF from VBPC. Fix: a VSS shield spine between every two spines but beside
+  the supplies (TP to SUMN 2.4 fF), and the outputs' tracks between their own feedback net and the
+  cascode sources (OUTP to VBPC 6 fF).
+- **ota1_loop void at tt on an intermediate extraction.** With the shielded one-channel layout the
+  loop margins were printed (85.5 deg), then the output-range DC sweep failed at its first point,
+  vdm = -1.3 V ('Timestep too small; trouble with node vcm'), the PSP models' known convergence
+  trouble; the layout before and the one after run through. Capacitance plays no part in a DC sweep; what
+  moved it is the netlist's device order and junction sizes, which no layout sets reliably; started at vdm = 0 the same sweep converges. Fix, not yet made (the
+  bench is being reworked): sweep outwards from 0 in two halves.
