@@ -38,6 +38,7 @@ cbs bs 0 20f
 cready ready 0 20f
 
 .save v(vdd) v(pd) v(clk) v(bs) v(ready) v(xdut.bok) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.save v(xdut.rst) v(xdut.rstb) vpd#branch
 .save vdd#branch vibias#branch viseq#branch viclk#branch viint1#branch viint2#branch vicomp#branch
 .save vib1#branch vib2#branch vrefp_s#branch vrefn_s#branch vcm_s#branch vinp_s#branch vinn_s#branch
 
@@ -53,18 +54,24 @@ let tclk = 7.8125e-6
 meas tran vdd_v find v(vdd) at=1e-6
 let half = vdd_v / 2
 
-* power-down: the last 10 us before release, clock running
-meas tran ipd avg vdd#branch from=10e-6 to=20e-6
-meas tran ipd_bias avg vibias#branch from=10e-6 to=20e-6
-meas tran ipd_seq avg viseq#branch from=10e-6 to=20e-6
-meas tran ipd_clk avg viclk#branch from=10e-6 to=20e-6
-meas tran ipd_int1 avg viint1#branch from=10e-6 to=20e-6
-meas tran ipd_int2 avg viint2#branch from=10e-6 to=20e-6
-meas tran ipd_comp avg vicomp#branch from=10e-6 to=20e-6
-meas tran ipd_refp avg vrefp_s#branch from=10e-6 to=20e-6
-meas tran ipd_refn avg vrefn_s#branch from=10e-6 to=20e-6
-meas tran ipd_vcm avg vcm_s#branch from=10e-6 to=20e-6
-meas tran ipd_inp avg vinp_s#branch from=10e-6 to=20e-6
+* power-down: the last two whole clocks before release, clock running
+let w0 = 20e-6 - 2 * tclk
+let w1 = 20e-6
+meas tran ipd avg vdd#branch from=$&w0 to=$&w1
+meas tran ipd_bias avg vibias#branch from=$&w0 to=$&w1
+meas tran ipd_seq avg viseq#branch from=$&w0 to=$&w1
+meas tran ipd_clk avg viclk#branch from=$&w0 to=$&w1
+meas tran ipd_int1 avg viint1#branch from=$&w0 to=$&w1
+meas tran ipd_int2 avg viint2#branch from=$&w0 to=$&w1
+meas tran ipd_comp avg vicomp#branch from=$&w0 to=$&w1
+meas tran ipd_refp avg vrefp_s#branch from=$&w0 to=$&w1
+meas tran ipd_refn avg vrefn_s#branch from=$&w0 to=$&w1
+meas tran ipd_vcm avg vcm_s#branch from=$&w0 to=$&w1
+meas tran ipd_inp avg vinp_s#branch from=$&w0 to=$&w1
+meas tran ipd_pdpin avg vpd#branch from=$&w0 to=$&w1
+* the reset lines in power-down
+meas tran rst_pd_min min v(xdut.rst) from=$&w0 to=$&w1
+meas tran rstb_pd_max max v(xdut.rstb) from=$&w0 to=$&w1
 meas tran bs_pd max v(bs) from=1e-6 to=20e-6
 meas tran ready_pd max v(ready) from=1e-6 to=20e-6
 
@@ -127,6 +134,9 @@ echo "wakeup_us = $&wakeup_us"
 echo "wakeup_us = $&wakeup_worst_us"
 echo "wakeup_measured_us = $&wakeup_us"
 echo "wakeup_worst_phase_us = $&wakeup_worst_us"
+* the CLK rising edge that READY follows, counted from the first at tclk/4 (0 = first)
+let x = (t_ready - tclk / 4) / tclk
+echo "ready_clock_edge = $&x"
 let bok_us = 1e6 * (t_bok - t_pd)
 echo "bok_us = $&bok_us"
 echo "bias_err_pct = $&bias_err"
@@ -154,6 +164,12 @@ let x = 1e9 * abs(ipd_vcm)
 echo "ipd_vcm_na = $&x"
 let x = 1e9 * abs(ipd_inp)
 echo "ipd_input_na = $&x"
+let x = 1e9 * abs(ipd_pdpin)
+echo "ipd_pd_pin_na = $&x"
+let x = 1000 * rst_pd_min
+echo "rst_pd_min_mv = $&x"
+let x = 1000 * rstb_pd_max
+echo "rstb_pd_max_mv = $&x"
 let x = 1000 * bs_pd
 echo "bs_pd_mv = $&x"
 let x = 1000 * ready_pd

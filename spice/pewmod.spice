@@ -10,9 +10,9 @@ xs VDD VDD VDD VDD VDD VDD VSS CLK PD INP INN REFP REFN VCM BS READY IB1 IB1 IB2
 .subckt pewmod_blocks VDDBIAS VDDSEQ VDDCLK VDDINT1 VDDINT2 VDDCOMP VSS CLK PD INP INN REFP REFN VCM BS READY
 + IB1OUT IB1IN IB2OUT IB2IN
 
-* sequencer and bias; the sequencer takes CLK through a buffer of its own, so that the six flops do not
-* load the clock at clkgen's first gate
-xseqck CLKSEQ CLK VDDSEQ VSS sg13g2_buf_1
+* sequencer and bias; the sequencer takes CLK through a gate of its own that EN closes, so that the six
+* flops neither load the clock at clkgen's first gate nor toggle in power-down
+xseqck CLKSEQ CLK EN VDDSEQ VSS sg13g2_and2_1
 xseq CLKSEQ PD BOK EN RST RSTB READY VDDSEQ VSS seq
 xbias VDDBIAS VSS EN IB1OUT IB2OUT BOK bias
 
