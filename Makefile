@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture test signoff clean
+.PHONY: all netlists seq layout picture test signoff crossings clean
 
 all: netlists seq layout
 
@@ -63,6 +63,20 @@ test:
 
 signoff: all
 	signoff run signoff/pewmod.toml
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, outside CI; one log a run in
+# build/crossings/. CROSS_BENCHES may name more (comp_ramp, wake).
+CROSS_CORNERS ?= ss_1v32_0c ss_1v08_70c ff_1v08_70c ff_1v32_0c ss_1v08_0c_bcs ff_1v32_70c_wcs
+CROSS_BENCHES ?= bias_start ota1_loop ota2_loop
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.run.log 2>/dev/null; \
+	  grep -E '^row |^Not a sign-off' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

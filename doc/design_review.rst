@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of PEWMOD was reviewed twice by reading it against the specification: once before any design
-work (cases R1 to R7) and once more later (cases C1 to C4). Each case below held for the plan as it was
-written. The table gives the failing case, its severity, what the design does about it, and the test or run
+work (cases R1 to R7) and once more later (cases C1 to C4); the first landing was then reviewed on its
+netlists, decks and logs (D1 to D8), and the work order for the corners (E1 to E3). Each case below held
+for the plan or the landing as it was written. The table gives the failing case, its severity, what the design does about it, and the test or run
 that covers it. Results and the runs that produced them are kept in the review record ("Review
 record").
 
@@ -25,7 +26,8 @@ record").
    * - R2
      - The power-down budget left out the clock current of reset flops, hot leakage and decap fill.
      - Binding (power-down current)
-     - CLK stops at clkgen's first gate; seq has six flops; no decap cells are used.
+     - CLK stops at clkgen's first gate and at the sequencer's own clock gate (until the corners work the
+       sequencer's flops were clocked in power-down, see D3); seq has six flops; no decap cells are used.
      - wake at ff_1v32_70c prints ipd_na with a current for each block.
    * - R3
      - A reset StrongARM leaves a symmetric NAND latch free to sit at VDD/2 with crowbar current, and a
@@ -84,3 +86,71 @@ record").
      - The bandwidth is 1/(2 t_int), with t_int measured in a transient of the comparator at the same
        corner and common mode.
      - comp_ramp prints sigma_est_mv, t_int_ns and noise_bw_mhz at each corner.
+   * - D1
+     - Whole-circuit transients stop with 'timestep too small' (wake at ff_1v32_70c at 25.854 us, four of
+       five comparator mismatch samples), and a looser setting put two sequencer flops into their other
+       state without a message.
+     - Binding (every whole-circuit row)
+     - The stop was traced to a Newton iterate that the kit's compiled MOS model does not limit, on the
+       nodes with the least capacitance, and to retries that start from its NaN (design failures). Every
+       node carries 1 fF and 10 TOhm; options are validated side by side against the tight setting.
+     - The two short reproductions before and after; wake at tt side by side (READY clock, wake and power
+       figures); the CI run.
+   * - D2
+     - Whole-circuit runs cost 5.2 s of CPU a clock, and CI took 48 to 68 minutes before the extracted
+       core, the model and more faults.
+     - Process (CI time)
+     - trtol = 20 was 1.31 times faster but flipped a flop, so it is not used; the speed-up is open.
+     - wake at tt side by side; the README's time table from the CI run.
+   * - D3
+     - 160 nA in power-down at ff_1v32_70c, over the 100 nA limit: the sequencer clocked in power-down and
+       leaking, clkgen's 40 nA; the 10 us window held 1.28 clocks.
+     - Binding (power-down current)
+     - clkgen's delay loads are PMOS to VDD (gate tunnelling was 33 of its 40 nA); the sequencer's clock is
+       gated by EN; currents are averaged over two whole clocks. A header on the sequencer met the limit
+       but stopped every whole-circuit run and is not used.
+     - wake at three corners with each block's current and the reference, VCM and input currents.
+   * - D4
+     - ota1_loop and ota2_loop used ideal 200 nA and 100 nA bias currents and ideal phases.
+     - Binding (OTA gain and margins)
+     - IB1 and IB2 come from the bias cell and the held phases from clkgen with CLK held.
+     - ota1_loop and ota2_loop at three corners print ib1_na and ib2_na.
+   * - D5
+     - With four passes the comparator's sigma scattered by 16%, one noise sequence repeated at every
+       corner, and the estimator's end check failed for cut and complete records.
+     - Binding (comparator sigma and shift)
+     - More passes with standard errors, a per-run noise sequence, and an end check that holds for any
+       pass count.
+     - comp_ramp at three corners and five samples; the estimator's tests.
+   * - D6
+     - Records not true as written (R2's row, the pending header and current, R1's tt peaks against the ss
+       range, mod_sine's phase comment).
+     - Record
+     - Each corrected; mod_sine's comment says the sine starts at its positive peak.
+     - This table, the review record and signoff/pending, read against the logs.
+   * - D7
+     - RSTB is low in power-down, so PMOS reset switches conduct there.
+     - Record
+     - Kept low (high made the integrators leak 50 nA at ff); the sixteen PMOS that conduct are listed.
+     - wake prints RST's and RSTB's levels in power-down and each integrator's current.
+   * - D8
+     - Two document folders.
+     - Record
+     - One folder, doc/.
+     - The tree.
+   * - E1
+     - Clamps beside gated drivers feed a header's virtual rail (39.9 nA, as without the header).
+     - Binding (power-down current)
+     - No clamps; the header that was tried had every resting output from an always-on gate, and is not
+       used (D3).
+     - wake prints each block's current in power-down at three corners.
+   * - E2
+     - RST and RSTB clamped high together fight their drivers (172 uA).
+     - Binding (power-down current, reset)
+     - No clamps: RST and RSTB come from the sequencer's own gates, RST high and RSTB low in power-down.
+     - wake prints rst_pd_min_mv, rstb_pd_max_mv and the power-down current.
+   * - E3
+     - Twenty comparator passes break the 30-minute run limit and stretch CI.
+     - Process (CI time)
+     - comp_ramp has its own minutes; the mismatch samples run fewer passes with their standard errors.
+     - The README's time table from the CI run.

@@ -82,7 +82,8 @@ did not. Three changes made stops rarer and stayed: one bent rppd in the bias (s
 place of a MIM unit as the clkgen delay load, and a buffer of its own on the sequencer's clock. The cause
 itself is not found. The whole-circuit benches now limit the step to 100 ns at the default reltol, which
 ran through more often than any other setting tried but not always (a reduced deck still stopped at
-80 us); a whole-circuit row whose run stops this way is listed as open with this reason.
+80 us); a whole-circuit row whose run stops this way is listed as open with this reason. The mechanism was found later
+(see "Whole-circuit stops: a divergent Newton step" below).
 
 Further runs (2026-12-25; trial runs of copies of the stopped decks, none committed) narrowed the
 mechanism. A stopped comp_ramp mismatch run (ss_1v08_0c, sample 1)
@@ -120,7 +121,119 @@ did not rise or the current did not settle; signoff is told that those two measu
 ## Power-down current over the limit at ff_1v32_70c
 The wake run at ff_1v32_70c stops after its power-down window, and its log shows the supply drawing
 160 nA there against the 100 nA limit: the sequencer's kit cells 102 nA, clkgen 40 nA, integ1 8 nA
-(CI run of 2026-12-25). The cause is the leakage of the kit's standard cells and of clkgen's short
-devices at 70 C and 1.32 V. Not fixed yet: the fix is for the corners issue (a power-down header on the
-logic with its outputs clamped to their safe levels, true phases low and complements high, as the second
-review's third case asks, or longer devices in clkgen).
+(CI run of 2026-12-25). The sequencer's part is the leakage of its kit cells and the clock current of
+its flops; clkgen's was gate tunnelling in its delay loads (fixed, below). The sequencer's header that
+was tried is recorded below; the fast-corner current is still over its limit.
+
+## Whole-circuit stops: a divergent Newton step in the kit's MOS model, then every retry from NaN
+Found on two short reproductions cut from the CI run's decks: comp_ramp's mismatch sample 3 at tt
+(one offset-search transient, 2.6 s) and wake at ff_1v32_70c cut to 27 us (15 s). The diagnosis used a
+copy of the kit's own PSP 103 Verilog-A source, compiled outside the repository with OpenVAF, that
+prints the instance, time and terminal voltages whenever an evaluation leaves the supply by more than
+a volt or returns a non-finite value; nothing of it is committed and the product runs on the kit's
+compiled model.
+- Newton iterates beyond the supply are common: at nearly every clock edge some evaluations see 5 to
+  10 V and recover. In comp_ramp sample 3 the step from 3.92404 us (2.4 ns long, 18 ns after the CLK
+  rise, while clkgen's delay cell xd4 slews) starts at the PH2 gate's PMOS stack (xclk.xmp9, xmp8: node
+  S8 at 6 V), spreads into the comparator and grows over four iterations to 1e11 V, where the junction
+  current of xdut.xmbp11 is NaN. In the wake run the first overshoot is on the sequencer's six flops at
+  release_n's edge (BOK rising, 25.85 us): their RESET_B devices see 15 to 17 V.
+- Every retry at a shorter step then starts from that NaN iterate: ngspice's built-in devices predict
+  their own voltages after a rejected step, while the compiled models read the last iterate. So the
+  run can only stop, whatever the step control does; itl4 of 4, 6 or 8 stops at the same instant.
+- The first wild nodes are the ones with the least capacitance: internal nodes of stacks (S5, S7, S8,
+  s1_q, the flops' inner nodes), a fraction of a femtofarad, where a current error of a microampere in
+  one Newton step moves the node by volts.
+Fix: every node carries 1 fF to ground (cshunt = 1e-15), about the least wiring a drawn net has, and
+10 TOhm (rshunt = 1e13), which also gives the capacitor plates behind open switches a DC reference for
+the loop benches' operating points. The five comp_ramp mismatch samples at tt that stopped four times
+in five now all finish (trial copies of the CI run's decks, 2026-12-25). Validated on wake at
+tt_1v20_27c, both settings side by side on one machine: READY at the same clock (52.2662 us), power
+3.803 against 3.793 uW, the power-down current 23.6 against 21.7 nA (the flops clocked in reset now
+charge 1 fF more on each node), BOK 8.42 against 8.27 us, the common-mode error 2.2 against 2.6 mV.
+Trials that did not serve: trtol = 20 with the same shunts was 1.31 times faster but let READY rise at
+48.8 us, one clock after BOK (a latch in its other state, no message); step limits of 50, 20 and 10 ns
+on the 27 us ff run pass, pass and stop; 1 fF alone does not carry a sequencer behind a power header
+past BOK's edge at ff (next section), 10 fF does, and is kept out as too much load.
+
+## Loop benches: no operating point on the extracted integ1 with the bias cell and clkgen
+With IB1 and IB2 from the bias cell and the held phases from clkgen, ota1_loop's held-phase operating
+point on the extracted integ1 at tt failed in every fallback (gmin, source stepping, transient): the
+plates of integ2's capacitors behind open switches have no DC path, and the first Newton iterates flew
+them to 20 to 30 V. Nodesets on the summing nodes, the phases and clkgen's internal nodes, noopiter,
+gminsteps = 0, optran and KLU did not help; gmin = 1e-11 or rshunt = 1e12 or 1e13 did, with the same
+margins to 0.01 deg. Fix: rshunt = 1e13 in both configurations (previous section), which changes no AC
+figure to the digits printed.
+
+## clkgen: 33 of its 40 nA at ff were gate tunnelling in the delay loads
+An operating point of clkgen alone in power-down at ff_1v32_70c gave 39.9 nA, of which each of the four
+delay cells' 1.6 x 1.2 um NMOS gate loads drew 8.3 nA: node X rests high in power-down, so each load sat
+in inversion at 1.32 V and tunnelled. At tt the same loads drew 3.9 of clkgen's 4.2 nA. Fix: the load is
+a PMOS with source, drain and well on VDD, which holds no voltage while X rests high; 8.4 nA at ff and
+0.47 nA at tt in the whole circuit. A 1.6 x 1.2 um PMOS left one gap at 9.95 ns at ff; 1.8 x 1.2 um
+gives at least 10.98 ns on every edge pair there (scratch deck: clkgen driving integ1, integ2, comp and
+the top level's phase-wire loads, 1 ns step limit).
+
+## RSTB high in power-down made the integrators leak 50 nA
+Trial: RSTB high in power-down, so that no PMOS reset switch conducts (review D7). At ff_1v32_70c
+integ1 rose from 8.0 to 50.3 nA and integ2 from 3.1 to 7.1 nA: RSTB low is what holds each integrator's
+CMFB control CMC and VBP at VDD in power-down (keeper MK1 to MK3 and MT4). Kept: RSTB low. In power-down
+these PMOS conduct in each integrator, each joining nodes of one side: the reset switch halves MPT1P,
+MPT1N, MPT2P, MPT2N, MPT3P, MPT3N (beside their NMOS halves, which RST also closes), MT4 (CMC to VBP) and
+the keeper MK3, sixteen in the two integrators.
+
+## The sequencer behind a power header stopped every whole-circuit run
+A PD-driven 2/0.25 um PMOS header on the sequencer's kit cells, with always-on gates for EN, RST, RSTB,
+READY and the clock, and a 10 x 10 um PMOS reservoir on the switched rail (without it the rail fell
+0.37 V at each clock edge at ff), brought the power-down current at ff_1v32_70c to 31.4 nA and at tt to
+1.96 nA. But wake then stopped in ngspice with 'timestep too small' at every corner, at the onset of
+BOK's edge (tt 28.20 us, ss 31.34 us, ff 25.41 us) and early in the supply-ramp case, where before it
+finished at tt and ss. Header sizes, a resistor or an always-on header in its place, rail capacitors of
+250 fF to 1 pF, a BOK buffer, an ideal BOK edge and a 50 ns step limit all stopped; only the header
+replaced by 1 Ohm ran. The smallest reproduction: a kit buffer and three kit reset flops on a rail
+behind the header, RESET_B ramped through mid-rail over 300 ns, stops on its own at 8.35 us; with the
+rail on a source it runs. With 1 fF on every node it still stops at ff (25.97 us); with 10 fF it runs.
+Not kept: the header is left out, the sequencer's clock is gated by EN before its buffer (an AND gate),
+and the power-down current at ff stays over its limit (112 nA on a scratch deck cut to the power-down
+window, sequencer 86 nA).
+
+## Integrators: CMC and VBP pumped 0.43 V above VDD at the release
+Seen in the whole circuit at tt, with or without the header: at the release the first P1 joins the
+integrators' reset nodes to VCM while the keeper lets go of CMC, and CMC and VBP of both integrators go
+to 1.63 V, then decay over microseconds (integ1's still 1.39 V at 28 us). Their PMOS junctions are
+forward-biased meanwhile. Not fixed yet: the keeper's release has to follow the first transfer, in both
+integrators and in the drawn integ1.
+
+## integ1 layout
+- **Generated cells lost from the layout.** The first script saved each generated device cell to a
+  folder to read its pin labels back; Magic then took those cells as files on disk, `getcell` could
+  not read them, and the GDS held one cell, named by its path, with wires and no devices. Fix: nothing
+  is saved; the pin points follow from the generator's geometry for one finger (drain and source
+  contacts at ±(l/2 + 0.19) um, the gate contact above the diffusion; the dogbone of a 0.15 um device
+  apart) and each cell's bounding box is read in memory.
+- **The kit's generators broke under the script's helpers.** A helper named `units` hid Magic's
+  command of that name, and two-argument `+`/`-` procedures hid the multi-argument operators the
+  generators call. Fix: the helper is `useq`, and the script imports `::tcl::mathop::*` instead.
+- **ota1_pm could not be read in integ1's own configuration.** The loop bench holds integ2 and comp as
+  well; with only bias, integ1, integ2 and clkgen listed, comp was an unknown subcircuit (schematic
+  runs void), so comp is listed too. Kind analog then still measures the row only when every cell its
+  bench holds is drawn ('integ2 has no layout yet; not measured'): entered in pending
+  with the margins that its item ota1_pm/schematic prints on the extracted integ1.
+- **Summing nodes coupled to each other and to the opposite output.** The first extraction gave 162 fF
+  from SUMP to SUMN and 73 fF from SUMN to FBP (against 3 fF from SUMP to FBN): the cap array's buses
+  lay side by side in alphabetical order over the array's whole width, and the Metal3 channel ran
+  every track over the block's width with SUMP beside SUMN. Fix: a VSS bus beside every signal bus in
+  the array, each bus and track cut to its own extent, and the channel ordered so that each
+  high-impedance net has a quiet neighbour: 23 fF SUMP to SUMN, 10 and 3 fF to the opposite outputs.
+- **Spines coupled what the channels kept apart.** Folding the rows onto two channels (133,000 um2 to
+  107,500 with the shields) joined the channels and the array by Metal2 spines side by side over 360
+  um: TP took 19 fF from SUMN and OUTP 62 fF from VBPC. Fix: a VSS shield spine between every two
+  spines but beside the supplies (TP to SUMN 2.4 fF), and the outputs' tracks between their own
+  feedback net and the cascode sources (OUTP to VBPC 6 fF).
+- **ota1_loop void at tt on an intermediate extraction.** With the shielded one-channel layout the
+  loop margins were printed (85.5 deg), then the output-range DC sweep failed at its first point, vdm
+  = -1.3 V ('Timestep too small; trouble with node vcm'), the PSP models' known convergence trouble;
+  the layout before and the one after run through. Capacitance plays no part in a DC sweep; what moved
+  it is the netlist's device order and junction sizes, which no layout sets reliably; started at vdm =
+  0 the same sweep converges. Fix, not yet made (the bench is being reworked): sweep outwards from 0
+  in two halves.
