@@ -92,7 +92,8 @@ Run the tests of the project's own measurement code:
 `signoff` is a tool this project needs: it is installed on the design machines and is not part of this
 repository. Its last line decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the list of open items in signoff/pending, and the design is not signed off.
-Other tools used: ngspice 45, xschem, Yosys with read_slang, and Python 3 with numpy, scipy and pytest.
+Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), and Python 3 with numpy,
+scipy, pytest and the klayout module (the layout rule script and picture).
 
 ## Ports
 
@@ -114,8 +115,9 @@ Other tools used: ngspice 45, xschem, Yosys with read_slang, and Python 3 with n
 | xschem/ | leaf schematics: bias, integ1, integ2, comp, clkgen and their sub-blocks |
 | spice/ | the hand-written top level, pewmod.spice |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice decks behind the specification's rows |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister |
+| layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, review record, design failures, datasheet plots |
+| signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
+| doc/ | design review, review record, design failures, the layout picture |
