@@ -10,7 +10,7 @@ LEAVES   := bias integ1 integ2 comp clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists seq test signoff clean
+.PHONY: all netlists seq test rules signoff clean
 
 all: netlists seq
 
@@ -42,6 +42,11 @@ build/seq/seq.spice: rtl/pewmod_seq.sv pewmod/seq_netlist.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-metal spacing on the drawn first integrator; a missing GDS fails
+rules:
+	$(PYTHON) -m pewmod.layout_rules build/layout/integ1.gds --top integ1 \
+	  --layer-map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 signoff: all
 	signoff run signoff/pewmod.toml
