@@ -15,6 +15,8 @@ def noise(kind, rng, shape):
         return rng.logistic(0.0, SIGMA * np.sqrt(3) / np.pi, shape)
     if kind == "uniform":
         return rng.uniform(-np.sqrt(3) * SIGMA, np.sqrt(3) * SIGMA, shape)
+    if kind == "student5":
+        return rng.standard_t(5, shape) * SIGMA * np.sqrt(3 / 5)
     raise ValueError(kind)
 
 
@@ -80,6 +82,91 @@ def test_ramp_that_stops_inside_the_transition_is_refused():
     decisions, levels = comparator(high=1.0, seed=6)
     with pytest.raises(ramp_noise.RampError, match="truncated"):
         ramp_noise.estimate(decisions, levels)
+
+
+def test_ramp_cut_at_one_and_a_half_sigma_is_refused_at_four_passes():
+    decisions, levels = comparator(passes=4, high=1.5, seed=12)
+    with pytest.raises(ramp_noise.RampError, match="truncated"):
+        ramp_noise.estimate(decisions, levels)
+
+
+def accepted(records):
+    count = 0
+    for decisions, levels in records:
+        try:
+            ramp_noise.estimate(decisions, levels)
+            count += 1
+        except ramp_noise.RampError:
+            pass
+    return count
+
+
+@pytest.mark.parametrize("kind", ["gaussian", "student5"])
+def test_cut_ramps_at_four_passes_are_refused(kind):
+    # a fixed 2% share of wrong decisions at the ends took 32 of 200 such records
+    records = [comparator(kind, passes=4, high=1.5, seed=seed) for seed in range(400)]
+    assert accepted(records) <= 4
+
+
+@pytest.mark.parametrize("kind", ["gaussian", "student5"])
+def test_complete_ramps_at_one_pass_are_accepted(kind):
+    # the fixed share refused 38 of 1600 with Student-t(5) noise
+    records = [comparator(kind, passes=1, low=-6.0, high=6.0, seed=seed) for seed in range(1600)]
+    assert accepted(records) >= 1600 - 16
+
+
+@pytest.mark.parametrize("kind", [
+    "gaussian",
+    pytest.param("student5", marks=pytest.mark.xfail(strict=True, reason=(
+        "8 of 1600 one-pass records read sigma over twice its value (Student-t(5) scatters it by 39% "
+        "at one pass) and so reach less than 3 of their own sigma"))),
+])
+def test_every_complete_ramp_at_one_pass_is_accepted(kind):
+    records = [comparator(kind, passes=1, low=-6.0, high=6.0, seed=seed) for seed in range(1600)]
+    assert accepted(records) == 1600
+
+
+def test_complete_ramps_at_twenty_passes_are_accepted():
+    records = [comparator("student5", passes=20, seed=seed) for seed in range(200)]
+    assert accepted(records) == 200
+
+
+def directions(seed, passes, rise_threshold=THRESHOLD, fall_threshold=THRESHOLD):
+    rise = comparator(passes=passes, seed=seed, threshold=rise_threshold)
+    fall = comparator(passes=passes, seed=seed + 50_000, threshold=fall_threshold, falling=True)
+    return (*rise, *fall)
+
+
+@pytest.mark.parametrize("passes", [4, 20])
+def test_standard_errors_match_the_scatter(passes):
+    # 300 records of 20 passes scatter sigma by 7% and the shift by 0.10 sigma; the jackknife errors,
+    # as root mean squares, must agree within 15%, which catches a factor of 2 or of sqrt(n - 1)
+    results, errors = [], []
+    for seed in range(300):
+        record = directions(1000 + seed, passes)
+        results.append(ramp_noise.rise_fall(*record))
+        errors.append(ramp_noise.standard_errors(*record))
+    results, errors = np.array(results), np.array(errors)
+    for field in ("sigma_rise", "sigma_fall", "shift", "crossing_rise"):
+        index = ramp_noise.RampFigures._fields.index(field)
+        scatter = np.std(results[:, index])
+        assert np.sqrt(np.mean(errors[:, index] ** 2)) == pytest.approx(scatter, rel=0.15), field
+
+
+def test_identical_passes_have_no_error():
+    decisions, levels = comparator(passes=1, seed=13)
+    rise = (np.repeat(decisions, 3, axis=0), levels)
+    fall = (rise[0][:, ::-1], levels[::-1])
+    errors = ramp_noise.standard_errors(*rise, *fall)
+    assert np.all(np.array(errors) == 0)
+
+
+def test_standard_errors_need_two_passes_in_both_directions():
+    rise_decisions, rise_levels, fall_decisions, fall_levels = directions(14, 4)
+    with pytest.raises(ramp_noise.RampError, match="two passes"):
+        ramp_noise.standard_errors(rise_decisions[:1], rise_levels, fall_decisions[:1], fall_levels)
+    with pytest.raises(ramp_noise.RampError, match="falling"):
+        ramp_noise.standard_errors(rise_decisions, rise_levels, fall_decisions[:3], fall_levels)
 
 
 def test_pass_cut_short_is_refused():
