@@ -3,7 +3,9 @@ comp_ramp: comparator noise by the ramp method, sigma sized from .noise, clocked
 .param vcm = {vdd/2}
 .param period = 7.8125u
 .param levels = 50
-.param passes = 4
+.param passes = 20
+* a mismatch sample reads pass or fail against bars ten times its sigma, so it needs fewer passes
+.param passes_mismatch = 8
 .param warmup = 2
 * set from the control section
 .param sigma_inj = 0
@@ -15,6 +17,7 @@ comp_ramp: comparator noise by the ramp method, sigma sized from .noise, clocked
 .csparam period = {period}
 .csparam levels = {levels}
 .csparam passes = {passes}
+.csparam passes_mismatch = {passes_mismatch}
 .csparam warmup = {warmup}
 .csparam vdd_v = {vdd}
 
@@ -36,6 +39,15 @@ xdut vdd 0 en inp inn ckc q qb comp
 vramp ramp 0 dc {offset-span/2} pwl(0 {offset-span/2} {levels*period} {offset+span/2} {2*levels*period} {offset-span/2}) r=0 td={(warmup-0.25)*period}
 * noise steps in mid-phi2, one fresh sample per decision; vnoise is also the .noise input
 vnoise sum ramp dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
+
+* trrandom restarts from the run's seed at every reset, and every corner runs at the same seed. This
+* idle source draws one to three numbers between two of vnoise's, set by the supply, so that each
+* corner reads another part of the sequence. Its steps keep clear of the clock edges and of every
+* transient's end (a breakpoint there stops ngspice with a zero timestep)
+.param skip = {max(1, 2 + floor((vdd - 1.2) / 0.12 + 0.5))}
+vskip skip 0 dc 0 trrandom(2 {period/skip} {period/8} 1 0)
+rskip skip 0 1meg noisy=0
+.csparam skip = {skip}
 vcm cm 0 {vcm}
 * the 1 kOhm source resistors are noiseless: sigma is the comparator's own
 ep inpx cm sum 0 0.5
@@ -52,6 +64,13 @@ rhn vdd xdut.oin {rhold} noisy=0
 xvt vt vt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=10 m=1
 ivt vt 0 {0.1u*5/0.13}
 
+* mismatch flag: two minimum NMOS diodes, equal to the last digit only without mismatch (each
+* threshold scatters by 28 mV); placed last, so the cells' draws come first and stay as they were
+xmm1 mm1 mm1 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xmm2 mm2 mm2 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+imm1 vdd mm1 1u
+imm2 vdd mm2 1u
+
 .control
 set noaskquit
 let half_vdd = vdd_v / 2
@@ -60,9 +79,11 @@ let t_search = 0.75 * period
 
 * integration time: from CK's rise through VDD/2 to the outputs' mean falling one PMOS threshold
 * below VDD, when the regenerative PMOS start to conduct; second decision, zero differential input
-save v(ckc) v(xdut.oip) v(xdut.oin) v(vt)
+save v(ckc) v(xdut.oip) v(xdut.oin) v(vt) v(mm1) v(mm2)
 tran 10n $&t_short
 let vtp = vdd_v - v(vt)[0]
+let mismatch_flag = abs(v(mm1)[0] - v(mm2)[0]) gt 1u
+set mismatch_flag = "$&mismatch_flag"
 let end_level = vdd_v - vtp
 let outputs = (v(xdut.oip) + v(xdut.oin)) / 2
 let t_rise = -1
@@ -75,6 +96,12 @@ if (t_rise < 0) or (t_end < 0) or (t_int <= 0)
   quit 1
 end
 set t_int = "$&t_int"
+setplot const
+let mismatch = $mismatch_flag
+let passes_run = passes
+if mismatch
+  let passes_run = passes_mismatch
+end
 
 * input-referred noise at the integration point, from 1 kHz (about one ramp pass) to 1/(2 t_int): an
 * estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in a
@@ -124,7 +151,7 @@ end
 
 * ramp of +-5 sigma about the offset in steps of sigma/5, both directions, with the noise injected
 let span_v = 10 * $sigma
-let decisions = 2 * levels * passes
+let decisions = 2 * levels * passes_run
 let t_first = (warmup + 0.75) * period
 let t_last = t_first + (decisions - 1) * period
 alterparam rhold = 1e15
@@ -155,9 +182,10 @@ let step_index = position - levels * falling
 let level_mv = 1e3 * (offset_found + direction * (span_v / levels * (step_index + 0.75) - span_v / 2))
 let decision = v(q) gt half_vdd
 let q_v = v(q)
+let sigma_inj_mv = 1e3 * $sigma + 0 * count
 set wr_singlescale
 set wr_vecnames
-wrdata comp_ramp_record.txt pass direction step_index level_mv decision q_v
+wrdata comp_ramp_record.txt pass direction step_index level_mv decision q_v sigma_inj_mv
 
 setplot const
 let sigma_est_mv = 1e3 * $sigma
@@ -171,6 +199,8 @@ echo "t_int_ns = $&t_int_ns"
 echo "noise_bw_mhz = $&noise_bw_mhz"
 echo "offset_mv = $&offset_mv"
 echo "step_mv = $&step_mv"
-echo "passes = $&passes"
+echo "passes = $&passes_run"
+echo "mismatch_sample = $&mismatch"
+echo "noise_skip = $&skip"
 .endc
 .end

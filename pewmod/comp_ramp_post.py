@@ -1,10 +1,13 @@
 """comp_ramp post script: the decision record through the ramp estimator.
 
 Prints sigma_rise_mv, sigma_fall_mv and shift_mv (the magnitude of the rising crossing less the falling
-one), and both crossings. The sigma is that of the noise injected from the .noise estimate, recovered
-through the comparator's decisions, so it is an estimate from .noise too.
+one), each with its standard error from the pass-to-pass spread, the ratio of each sigma to the one
+injected, the signed shift and both crossings. Every figure carries the digits of its standard error.
+The sigma is that of the noise injected from the .noise estimate, recovered through the comparator's
+decisions, so it is an estimate from .noise too.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,7 +17,7 @@ import numpy as np
 from pewmod import ramp_noise
 
 RECORD = "comp_ramp_record.txt"
-COLUMNS = ["time", "pass", "direction", "step_index", "level_mv", "decision", "q_v"]
+COLUMNS = ["time", "pass", "direction", "step_index", "level_mv", "decision", "q_v", "sigma_inj_mv"]
 LOGIC_MARGIN = 0.2
 
 
@@ -23,7 +26,8 @@ class RecordError(ValueError):
 
 
 def read_record(path, vdd):
-    """Rising and falling decisions (passes x levels) and their levels in mV, from the deck's wrdata file."""
+    """Rising and falling decisions (passes x levels) with their levels in mV, from the deck's wrdata file,
+    and the injected sigma in mV."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no decision record")
@@ -51,6 +55,10 @@ def read_record(path, vdd):
     if np.any(decision != (q_v > vdd / 2)):
         raise RecordError(f"{path}: a decision disagrees with its Q level")
 
+    injected = record["sigma_inj_mv"]
+    if np.any(injected != injected[0]) or not injected[0] > 0:
+        raise RecordError(f"{path}: the injected sigma must be one positive value")
+
     passes = record["pass"]
     if np.any(passes != np.round(passes)) or np.any(np.diff(passes) < 0):
         raise RecordError(f"{path}: pass numbers must be whole and in order")
@@ -77,33 +85,54 @@ def read_record(path, vdd):
         if levels is None or not len(decisions):
             raise RecordError(f"{path}: no {name} ramp")
         directions[name] = (np.array(decisions), levels)
-    return directions
+    return directions, float(injected[0])
 
 
-def figures(directions):
-    result = ramp_noise.rise_fall(*directions["rise"], *directions["fall"])
-    return {
-        "sigma_rise_mv": result.sigma_rise,
-        "sigma_fall_mv": result.sigma_fall,
-        "shift_mv": abs(result.shift),
-        "crossing_rise_mv": result.crossing_rise,
-        "crossing_fall_mv": result.crossing_fall,
-    }
+def figures(directions, injected_mv):
+    """(name, value, standard error) in print order; the errors' own lines have an error of None."""
+    record = (*directions["rise"], *directions["fall"])
+    result = ramp_noise.rise_fall(*record)
+    error = ramp_noise.standard_errors(*record)
+    rows = []
+    for direction in ("rise", "fall"):
+        sigma, sigma_error = getattr(result, f"sigma_{direction}"), getattr(error, f"sigma_{direction}")
+        rows += [(f"sigma_{direction}_mv", sigma, sigma_error),
+                 (f"sigma_{direction}_se_mv", sigma_error, None),
+                 (f"sigma_{direction}_ratio", sigma / injected_mv, sigma_error / injected_mv)]
+    rows += [("shift_mv", abs(result.shift), error.shift),
+             ("shift_signed_mv", result.shift, error.shift),
+             ("shift_se_mv", error.shift, None)]
+    for direction in ("rise", "fall"):
+        crossing, crossing_error = getattr(result, f"crossing_{direction}"), getattr(error, f"crossing_{direction}")
+        rows += [(f"crossing_{direction}_mv", crossing, crossing_error),
+                 (f"crossing_{direction}_se_mv", crossing_error, None)]
+    return rows
+
+
+def printed(value, error):
+    """The value to the place of its error's second significant digit; an error to two digits."""
+    if error is None:
+        return f"{value:.2g}" if value > 0 else "0"
+    if not error > 0:
+        return f"{value:.6g}"
+    places = 1 - math.floor(math.log10(error))
+    value = round(value, places) + 0.0
+    return f"{value:.{places}f}" if places > 0 else f"{value:.0f}"
 
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(read_record(folder / RECORD, vdd))
+        rows = figures(*read_record(folder / RECORD, vdd))
     except KeyError:
         print("comp_ramp_post: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
     except (RecordError, ramp_noise.RampError) as error:
         print(f"comp_ramp_post: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    for name, value, error in rows:
+        print(f"{name} = {printed(value, error)}")
     return 0
 
 
