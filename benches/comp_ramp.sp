@@ -40,13 +40,17 @@ vramp ramp 0 dc {offset-span/2} pwl(0 {offset-span/2} {levels*period} {offset+sp
 * noise steps in mid-phi2, one fresh sample per decision; vnoise is also the .noise input
 vnoise sum ramp dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
 
-* trrandom restarts from the run's seed at every reset, and every corner runs at the same seed. This
-* idle source draws one to three numbers between two of vnoise's, set by the supply, so that each
-* corner reads another part of the sequence. Its steps keep clear of the clock edges and of every
-* transient's end (a breakpoint there stops ngspice with a zero timestep)
-.param skip = {max(1, 2 + floor((vdd - 1.2) / 0.12 + 0.5))}
-vskip skip 0 dc 0 trrandom(2 {period/skip} {period/8} 1 0)
-rskip skip 0 1meg noisy=0
+* trrandom restarts from the run's seed at every reset, and every corner runs at the same seed. One
+* to three of these idle sources, by the supply, draw a number beside each of vnoise's, so that each
+* corner reads another part of the sequence. They step with vnoise, or once after the run's end, so
+* they add no breakpoint; a step at a transient's end stops ngspice with a zero timestep
+.param skip = {min(3, max(1, 2 + floor((vdd - 1.2) / 0.12 + 0.5)))}
+vskip1 skip1 0 dc 0 trrandom(2 {skip >= 1 ? period : 1} {period/4} 1 0)
+vskip2 skip2 0 dc 0 trrandom(2 {skip >= 2 ? period : 1} {period/4} 1 0)
+vskip3 skip3 0 dc 0 trrandom(2 {skip >= 3 ? period : 1} {period/4} 1 0)
+rskip1 skip1 0 1meg noisy=0
+rskip2 skip2 0 1meg noisy=0
+rskip3 skip3 0 1meg noisy=0
 .csparam skip = {skip}
 vcm cm 0 {vcm}
 * the 1 kOhm source resistors are noiseless: sigma is the comparator's own
@@ -154,6 +158,9 @@ let span_v = 10 * $sigma
 let decisions = 2 * levels * passes_run
 let t_first = (warmup + 0.75) * period
 let t_last = t_first + (decisions - 1) * period
+* $& passes six digits, so the run ends an eighth of a period past the last decision, clear of every
+* clock edge and noise step, and the check below cannot miss by a rounding
+let t_stop = t_last + period / 8
 alterparam rhold = 1e15
 alterparam clock_dc = 0
 alterparam offset = $&offset_found
@@ -161,9 +168,9 @@ alterparam span = $&span_v
 alterparam sigma_inj = $sigma
 reset
 save v(q)
-tran $&period $&t_last $&t_first
+tran $&period $&t_stop $&t_first
 let t_reached = time[length(time) - 1]
-if t_reached < t_last * 0.999999
+if t_reached < t_last
   echo "comp_ramp: the ramp transient stopped at $&t_reached s"
   quit 1
 end

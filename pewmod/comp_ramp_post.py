@@ -110,9 +110,11 @@ def figures(directions, injected_mv):
 
 
 def printed(value, error):
-    """The value to the place of its error's second significant digit; an error to two digits."""
+    """The value to the place of its error's second significant digit; an error (None) to two digits."""
     if error is None:
-        return f"{value:.2g}" if value > 0 else "0"
+        if not value > 0:
+            return "0"
+        error = value
     if not error > 0:
         return f"{value:.6g}"
     places = 1 - math.floor(math.log10(error))

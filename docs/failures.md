@@ -111,6 +111,32 @@ mV in the sign-off run before the change). With that change the ff run
 finishes (sigma 0.20 and 0.25 mV, shift 0.042 mV); four of five mismatch samples at tt still stop (CI
 run of 2026-12-25).
 
+## Ramp estimator: a fixed share of wrong decisions at the record ends
+The first end check refused a record when more than 2% of the decisions in its outer tenth were wrong.
+In numpy runs of the estimator it accepted 32 of 200 ramps cut at +1.5 sigma with 4 passes (their
+sigma read 0.78 of the true one) and refused 38 of 1600 complete +-6 sigma records with one pass and
+Student-t(5) noise, because one wrong decision in a short guard is already more than 2%. The check now
+asks that each end of the record lie at least three of the record's own sigma beyond its own crossing,
+which holds at any pass count: 6 of 2000 cut Gaussian records are accepted at 4 passes, and 2 of 4000
+Gaussian and 15 of 4000 Student-t(5) complete records are refused at one pass.
+
+## comp_ramp: a noise step on a transient's end
+The first source that spreads the noise sequence over the corners stepped every half clock period, so
+one of its breakpoints fell on the end of the 2-period integration-time transient. Every run (tt and two
+mismatch samples, one pass) stopped there with a zero timestep. The idle sources now step together
+with vnoise, a quarter period after the clock edges, or once after the run's end.
+
+## comp_ramp: '>' in a let line is a redirection
+In ngspice's control language `let flag = a > b` writes a to a file named b. The mismatch flag took the
+voltage difference itself (6e-15 V in a typical run), so typical runs took the mismatch pass count. The
+comparison is now written with `gt`.
+
+## comp_ramp: the ramp transient's end passed with six digits
+`tran $&period $&t_last` passes t_last with six significant digits. At 2 passes the end fell 1.9 ns
+(1.2e-6) short of the last decision, and the deck's own check reported a transient that had stopped.
+The run now ends an eighth of a period after the last decision, and the check compares the last time
+point with the last decision.
+
 ## bias_start crashed where the bias did not start
 With the start-up current steered into the PMOS gates (the planted fault), the core stayed off after
 the power-down release, BOK never rose, and the deck quit on the missing BOK measure: a crash, where a
