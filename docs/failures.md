@@ -137,6 +137,17 @@ comparison is now written with `gt`.
 The run now ends an eighth of a period after the last decision, and the check compares the last time
 point with the last decision.
 
+## comp_ramp: twenty passes outlast the clock-edge stop
+A 20-pass record is 2,003 clocks in one transient, and at tt_1v20_27c every 20-pass run tried stopped
+with 'timestep too small' at a clock edge (see whole-circuit transients above): after 163 clocks with
+the first corner-spreading source, 259 without it, 552 with it moved by a quarter period, and 800 with
+the deck as it was before, passes alone raised to 20 (trial copies of the sign-off deck, 2026-12-25).
+The deck as committed stopped after 992 clocks at tt_1v20_27c and 232 at ff_1v32_70c (`signoff sim`),
+and a 2-pass run at ss_1v08_0c after 171.
+Runs of 2 and 3 passes at tt and ff, typical and two mismatch samples, finished.
+A run costs 20 s and then about 1.0 s of CPU a clock at tt, ss and ff, so 20 passes take 34 CPU
+minutes and 8 passes 14. Not fixed: the stop's cause is open.
+
 ## bias_start crashed where the bias did not start
 With the start-up current steered into the PMOS gates (the planted fault), the core stayed off after
 the power-down release, BOK never rose, and the deck quit on the missing BOK measure: a crash, where a
