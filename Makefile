@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture test signoff crossings clean
+.PHONY: all netlists seq layout picture test rules signoff crossings clean
 
 all: netlists seq layout
 
@@ -60,6 +60,11 @@ build/seq/seq.spice: rtl/pewmod_seq.sv pewmod/seq_netlist.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-metal spacing on the drawn first integrator; a missing GDS fails
+rules:
+	$(PYTHON) -m pewmod.layout_rules build/layout/integ1.gds --top integ1 \
+	  --layer-map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 signoff: all
 	signoff run signoff/pewmod.toml

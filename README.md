@@ -89,6 +89,16 @@ Run the tests of the project's own measurement code:
 
     make test
 
+Draw integ1 (build/layout/integ1.gds, with `make all`) and measure LU.b and the wide-metal spacing on it
+with the project's own rule script:
+
+    make layout rules
+
+Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
+outside CI (logs in build/crossings/):
+
+    make crossings
+
 `signoff` is a tool this project needs: it is installed on the design machines and is not part of this
 repository. Its last line decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the list of open items in signoff/pending, and the design is not signed off.

@@ -237,3 +237,40 @@ integrators and in the drawn integ1.
   it is the netlist's device order and junction sizes, which no layout sets reliably; started at vdm =
   0 the same sweep converges. Fix, not yet made (the bench is being reworked): sweep outwards from 0
   in two halves.
+
+## Ramp estimator: a fixed share of wrong decisions at the record ends
+The first end check refused a record when more than 2% of the decisions in its outer tenth were wrong.
+In numpy runs of the estimator it accepted 32 of 200 ramps cut at +1.5 sigma with 4 passes (their
+sigma read 0.78 of the true one) and refused 38 of 1600 complete +-6 sigma records with one pass and
+Student-t(5) noise, because one wrong decision in a short guard is already more than 2%. The check now
+asks that each end of the record lie at least three of the record's own sigma beyond its own crossing,
+which holds at any pass count: 6 of 2000 cut Gaussian records are accepted at 4 passes, and 2 of 4000
+Gaussian and 15 of 4000 Student-t(5) complete records are refused at one pass.
+
+## comp_ramp: a noise step on a transient's end
+The first source that spreads the noise sequence over the corners stepped every half clock period, so
+one of its breakpoints fell on the end of the 2-period integration-time transient. Every run (tt and two
+mismatch samples, one pass) stopped there with a zero timestep. The idle sources now step together
+with vnoise, a quarter period after the clock edges, or once after the run's end.
+
+## comp_ramp: '>' in a let line is a redirection
+In ngspice's control language `let flag = a > b` writes a to a file named b. The mismatch flag took the
+voltage difference itself (6e-15 V in a typical run), so typical runs took the mismatch pass count. The
+comparison is now written with `gt`.
+
+## comp_ramp: the ramp transient's end passed with six digits
+`tran $&period $&t_last` passes t_last with six significant digits. At 2 passes the end fell 1.9 ns
+(1.2e-6) short of the last decision, and the deck's own check reported a transient that had stopped.
+The run now ends an eighth of a period after the last decision, and the check compares the last time
+point with the last decision.
+
+## comp_ramp: twenty passes outlast the clock-edge stop
+A 20-pass record is 2,003 clocks in one transient, and at tt_1v20_27c every 20-pass run tried stopped
+with 'timestep too small' at a clock edge (see "Whole-circuit stops" above): after 163 clocks with
+the first corner-spreading source, 259 without it, 552 with it moved by a quarter period, and 800 with
+the deck as it was before, passes alone raised to 20 (trial copies of the sign-off deck, 2026-12-25).
+The deck as committed stopped after 992 clocks at tt_1v20_27c and 232 at ff_1v32_70c (`signoff sim`),
+and a 2-pass run at ss_1v08_0c after 171.
+Runs of 2 and 3 passes at tt and ff, typical and two mismatch samples, finished.
+A run costs 20 s and then about 1.0 s of CPU a clock at tt, ss and ff, so 20 passes take 34 CPU
+minutes and 8 passes 14. These runs used the options before the 3 fF and 1 TOhm shunts; the deck now runs ten passes and four on a mismatch sample.
