@@ -119,8 +119,8 @@ record").
      - With four passes the comparator's sigma scattered by 16%, one noise sequence repeated at every
        corner, and the estimator's end check failed for cut and complete records.
      - Binding (comparator sigma and shift)
-     - More passes with standard errors, a per-run noise sequence, and an end check that holds for any
-       pass count.
+     - Ten passes at the corners and four on a mismatch sample, with standard errors, a noise sequence
+       spread over the corners, and an end check on the record's own sigma that holds for any pass count.
      - comp_ramp at three corners and five samples; the estimator's tests.
    * - D6
      - Records not true as written (R2's row, the pending header and current, R1's tt peaks against the ss
@@ -152,5 +152,6 @@ record").
    * - E3
      - Twenty comparator passes break the 30-minute run limit and stretch CI.
      - Process (CI time)
-     - comp_ramp has its own minutes; the mismatch samples run fewer passes with their standard errors.
+     - Ten passes rather than twenty (a pass costs about 1.7 CPU-minutes), four on a mismatch sample, with
+       their standard errors printed.
      - The README's time table from the CI run.
