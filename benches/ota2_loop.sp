@@ -41,6 +41,20 @@ Vrstb rstb_s 0 pwl(0 {(1-sw)*vdd} {4*tper} {(1-sw)*vdd} {4*tper+tedge} {vdd})
 Rrst rst_s rst 1k
 Rrstb rstb_s rstb 1k
 Xclk vdd 0 clk en y p1 p1b p1d p1db p2 p2b dp dpb dn dnb ck clkgen
+* A defined start for clkgen's non-overlap latch, for the held phases. Its two NOR gates and delay
+* lines close a loop of positive gain; with CLK held its state is fixed (CLK low: PH2 and FB2 high, PH1
+* and FB1 low; CLK high the reverse), but at ss and 0 C Newton, gmin stepping and source stepping can all
+* fail on it. ngspice then falls back to a transient of 10 us from the zero state and reports its end as
+* the operating point, where the 1 GOhm-tied integrators are far from their held state (outputs railed,
+* CMC below ground) and every AC figure is false. With clkstart = 1 the latch starts at the state the
+* held clock sets. The control section sets it only when a held operating point lands more than 10 mV
+* from the switched steady state: a nodeset moves the converged point within the solver's tolerance,
+* so where the plain start holds (all three sign-off corners) the figures stay as they were.
+.param clkstart=0
+.if (clkstart == 1)
+.nodeset v(xclk.ph1)={s_p1*vdd} v(xclk.ph1d)={s_p1*vdd} v(xclk.fb1)={s_p1*vdd}
+.nodeset v(xclk.ph2)={(1-s_p1)*vdd} v(xclk.ph2d)={(1-s_p1)*vdd} v(xclk.fb2)={(1-s_p1)*vdd}
+.endif
 
 * second integrator; the loop is broken between OUTP/OUTN (v2p/v2n) and FBP/FBN (f2p/f2n)
 Xdut vdd 0 inp inn refp refn vcm ib2 p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb v2p v2n f2p f2n sump sumn cmc integ2
@@ -100,6 +114,16 @@ alterparam vt_v2p=$int_v2p
 alterparam vt_v2n=$int_v2n
 reset
 op
+* a held operating point off the switched steady state: again with clkgen's latch started (see above)
+let op_off = 1
+let op_off = (abs(v(cmc) - $int_cmc) gt 0.01) or (abs(v(v2p)-v(v2n) - $int_v2p + $int_v2n) gt 0.01)
+let op_off = op_off or (abs(v(v2p)+v(v2n) - $int_v2p - $int_v2n) gt 0.02)
+if op_off
+  echo "integrating phase: held operating point off the switched state, clkgen latch started"
+  alterparam clkstart=1
+  reset
+  op
+end
 let ib1_na = 1e9*i(vib1)
 let ib2_na = 1e9*i(vib2)
 echo "ib1_na = $&ib1_na"
@@ -124,6 +148,19 @@ echo "v2_tran_mv = $&v2_tran_mv"
 echo "v2_op_mv = $&v2_op_mv"
 echo "v2cm_tran_mv = $&v2cm_tran_mv"
 echo "v2cm_op_mv = $&v2cm_op_mv"
+* a held operating point more than 10 mV from the switched steady state is a bench fault
+if abs(cmc_op_mv-cmc_tran_mv) > 10
+  echo "ERROR: integrating-phase operating point, CMC $&cmc_op_mv mV against $&cmc_tran_mv mV switched"
+  quit 1
+end
+if abs(v2_op_mv-v2_tran_mv) > 10
+  echo "ERROR: integrating-phase operating point, output $&v2_op_mv mV against $&v2_tran_mv mV switched"
+  quit 1
+end
+if abs(v2cm_op_mv-v2cm_tran_mv) > 10
+  echo "ERROR: integrating-phase operating point, output common mode $&v2cm_op_mv mV against $&v2cm_tran_mv mV switched"
+  quit 1
+end
 
 * differential loop, voltage then current injection; the OTA's own gain is output over summing nodes
 alter vzp acmag=0.5
@@ -247,6 +284,16 @@ alterparam vt_v2p=$hold_v2p
 alterparam vt_v2n=$hold_v2n
 reset
 op
+* a held operating point off the switched steady state: again with clkgen's latch started (see above)
+let op_off = 1
+let op_off = (abs(v(cmc) - $hold_cmc) gt 0.01) or (abs(v(v2p)-v(v2n) - $hold_v2p + $hold_v2n) gt 0.01)
+let op_off = op_off or (abs(v(v2p)+v(v2n) - $hold_v2p - $hold_v2n) gt 0.02)
+if op_off
+  echo "hold phase: held operating point off the switched state, clkgen latch started"
+  alterparam clkstart=1
+  reset
+  op
+end
 let sump_op_mv = 1000*v(sump)
 let cmc_op_mv = 1000*v(cmc)
 let v2_op_mv = 1000*(v(v2p)-v(v2n))
@@ -263,6 +310,18 @@ echo "v2_tran_hold_mv = $&v2_tran_mv"
 echo "v2_op_hold_mv = $&v2_op_mv"
 echo "v2cm_tran_hold_mv = $&v2cm_tran_mv"
 echo "v2cm_op_hold_mv = $&v2cm_op_mv"
+if abs(cmc_op_mv-cmc_tran_mv) > 10
+  echo "ERROR: hold-phase operating point, CMC $&cmc_op_mv mV against $&cmc_tran_mv mV switched"
+  quit 1
+end
+if abs(v2_op_mv-v2_tran_mv) > 10
+  echo "ERROR: hold-phase operating point, output $&v2_op_mv mV against $&v2_tran_mv mV switched"
+  quit 1
+end
+if abs(v2cm_op_mv-v2cm_tran_mv) > 10
+  echo "ERROR: hold-phase operating point, output common mode $&v2cm_op_mv mV against $&v2cm_tran_mv mV switched"
+  quit 1
+end
 
 * differential loop in the hold phase
 alter vzp acmag=0.5
