@@ -274,3 +274,22 @@ and a 2-pass run at ss_1v08_0c after 171.
 Runs of 2 and 3 passes at tt and ff, typical and two mismatch samples, finished.
 A run costs 20 s and then about 1.0 s of CPU a clock at tt, ss and ff, so 20 passes take 34 CPU
 minutes and 8 passes 14. These runs used the options before the 3 fF and 1 TOhm shunts; the deck now runs ten passes and four on a mismatch sample.
+
+## Loop benches: railed held operating point at ss, 1.32 V, 0 C
+In ota2_loop at the crossing ss_1v32_0c the held-phase operating point failed in Newton, gmin stepping
+and source stepping. The cause is clkgen's non-overlap latch with CLK held, a loop of positive gain
+through its NOR gates and delay lines: with clkgen's latch started by nodesets, the rest converged at
+once, and bias and clkgen alone failed without them (scratch decks cut down at ss_1v32_0c). ngspice then
+took the end of a 10 us transient from the zero state as the operating point, where the integrators,
+tied through 1 GOhm to about 1 pF (about 1 ms to settle), were far from their held state: outputs at
+VDD, CMC at -0.85 V, and the AC figures false (pm_deg 109 deg at 32 MHz, cm_pm_deg 98.9 deg). Fix: each
+held operating point is compared with the switched transient's snapshot (CMC, output difference and
+common mode); more than 10 mV off, the point is redone with nodesets that start the latch in the state
+the held clock sets, and the bench stops if it is still off. Nodesets on every run moved last digits at
+the sign-off corners (ota2 tt v2_op_mv -74.9332 to -74.9132 mV), so they are applied only when needed.
+The 34 printed figures at each sign-off corner are unchanged to their digits (`signoff sim` before and
+after, 2026-12-25); ss_1v32_0c now gives pm_deg 90.1, pm_hold_deg 84.9 and cm_pm_deg 73.5 deg, and
+`make crossings` of both loop benches met every row at all six crossings. The ota1_loop case at
+ss_1v08_0c_bcs that had given no common-mode crossing converged directly in these runs; its earlier
+run's difference was not found. Still unguarded: the output-range sweep starts at -1.3 V through
+ngspice's fallback at ss_1v32_0c and ss_1v08_0c_bcs (the ends it prints are symmetric to 0.02 mV).
