@@ -293,3 +293,17 @@ after, 2026-12-25); ss_1v32_0c now gives pm_deg 90.1, pm_hold_deg 84.9 and cm_pm
 ss_1v08_0c_bcs that had given no common-mode crossing converged directly in these runs; its earlier
 run's difference was not found. Still unguarded: the output-range sweep starts at -1.3 V through
 ngspice's fallback at ss_1v32_0c and ss_1v08_0c_bcs (the ends it prints are symmetric to 0.02 mV).
+
+## Whole-circuit runs at ss stop at the fifth CLK rise; 5 fF per node tried
+In the CI run of 2026-12-25 (clean clone) agree's -0.4 FS case at ss_1v08_0c stopped at 33.2 us, and a
+`signoff sim` of mod_sine at ss_1v08_0c (for R1's -3 dBFS record at ss) stopped at 33.2031 us,
+'trouble with node vcm': both at the CLK rise that comes 4.25 clocks into the run, the second after BOK,
+where the sequencer's flops leave reset. A copy of the mod_sine deck cut to 40 us stops at the same
+instant (144 s of CPU), so it is a short reproduction. The same copy with 5 fF or 10 fF per node
+(cshunt) ran through in 88 and 90 s. Trials with 5 fF on the other stopped decks, run side by side
+with the CI run (copies of its decks, nothing committed): wake at tt and ff gave READY at the same
+instant (72.2675 and 72.2672 us), ipd_na 4.70 and 111.99 nA, against 4.68 and 111.96 nA; but comp_ramp
+at ss_1v08_0c took its .noise point from a failed operating point (gmin and source stepping failed,
+ngspice's transient fallback) into an estimate of 148,837 mV, so that its ramp run was void. The
+agree trials were stopped unfinished to free the cores. Not kept: the shunt stays at 3 fF, and the
+stops stay listed.
