@@ -20,64 +20,69 @@ the 0.6 V differential reference.
 
 ## Results
 
-All figures are on the schematic (leaf netlists from xschem, estimated wire loads, no layout yet) and
-come from the sign-off run of 2026-12-25 (`signoff run signoff/pewmod.toml`, logs under
-build/signoff/pewmod/spec/BENCH/CORNER/) unless the row names another run. "open" means the row stands
-in signoff/pending with its reason.
+integ1 is simulated from its drawn layout, extracted with capacitance only (`signoff run
+signoff/integ1.toml`: no DRC violation, LVS match with 91 devices and 27 ports, 4308 fF of wiring,
+area 107,490 um2); the other cells are their schematics (leaf netlists from xschem, estimated wire
+loads). Every node carries 3 fF and 1 TOhm to ground (design failures). The figures come from the
+CI run on a clean clone of 2026-12-25 (`.ci/run`, logs under build/signoff/pewmod/spec/BENCH/CORNER/)
+unless the row names another run. "open" means the row stands in signoff/pending with its reason;
+"stopped" means ngspice stopped that run with 'timestep too small' (design failures).
 
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
-| function_typical, track error (<= 2 %FS) | mod_sine | 0.090 %FS | | | met |
-| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.052 / 0.051 %FS | 0.045 / 0.051 %FS | 0.051 / 0.050 %FS | met |
-| power (<= 8 uW, tt) | wake | 3.79 uW | | | met |
-| pd_current (<= 100 nA, ff) | wake | 21.7 nA | 14.3 nA | stopped; 160 nA in its log before the stop | open: over the limit at ff (sequencer 102 nA, clkgen 40 nA), and the ff run stops with "timestep too small" |
-| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.3 / 63.0 us | 52.3 / 66.1 us | stopped | open: the ff run stops with "timestep too small" |
-| wakeup_bias (<= 2 %) | wake | 0.000 % | 0.000 % | stopped | open: the ff run stops with "timestep too small" |
-| wakeup_cm (<= 10 mV) | wake | 2.6 mV | 3.1 mV | stopped | open: the ff run stops with "timestep too small" |
-| ota1_gain (>= 60 dB) | ota1_loop | 69.5 dB | 68.7 dB | 69.5 dB | met on the schematic; extraction open |
-| ota1_pm / ota1_pm_hold (>= 55 deg) | ota1_loop | 88.5 / 88.8 | 98.1 / 98.2 | 87.4 / 87.6 | met on the schematic |
-| ota1_cm_pm (>= 55 deg) | ota1_loop | 82.4 | 84.0 | 80.1 | met |
-| ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.7 / 84.4 | 112.7 / 86.7 | 87.8 / 83.7 | met |
-| ota2_cm_pm (>= 55 deg) | ota2_loop | 71.8 | 71.2 | 72.2 | met |
+| function_typical, track error (<= 2 %FS) | mod_sine | 0.110 %FS | | | met |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped / met | met / stopped | 0.113 / 0.116 %FS | open: two of six runs stop |
+| function_corners on five mismatch samples at tt | agree | worst 0.445 / 0.394 %FS (sample 2) | | | met (no row of its own) |
+| power (<= 8 uW, tt) | wake | 3.92 uW | 2.47 uW | 6.64 uW | met |
+| pd_current (<= 100 nA, ff) | wake | 4.68 nA | 0.78 nA | 112.0 nA | open: over the limit at ff after three attempts (sequencer 86.0 nA) |
+| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.27 / 63.42 us | 52.27 / 66.80 us | 52.27 / 60.87 us | met |
+| wakeup_bias (<= 2 %) | wake | 0.001 % | 0.001 % | 0.000 % | met |
+| wakeup_cm (<= 10 mV) | wake | 0.92 mV | 6.42 mV | 1.97 mV | met |
+| ota1_gain (>= 60 dB), extracted integ1 | ota1_loop | 69.50 dB | 69.02 dB | 69.21 dB | met |
+| ota1_pm / ota1_pm_hold (>= 55 deg), extracted integ1 | ota1_loop | 86.96 / 87.37 | 92.09 / 92.52 | 86.20 / 86.51 | met |
+| ota1_cm_pm (>= 55 deg), extracted integ1 | ota1_loop | 81.84 | 85.19 | 81.12 | met |
+| ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.52 / 84.48 | 107.2 / 86.38 | 87.84 / 83.59 | met |
+| ota2_cm_pm (>= 55 deg) | ota2_loop | 73.53 | 73.57 | 73.11 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall, estimate from .noise (<= 2 mV) | comp_ramp | 0.142 / 0.180 mV | 0.103 / 0.154 mV | 0.196 / 0.248 mV | met |
-| comp_shift (<= 1 mV) | comp_ramp | 0.031 mV | 0.037 mV | 0.042 mV | met |
-| comp rows under mismatch, 5 samples at tt | comp_ramp | sample 4: 0.139 / 0.197 mV, shift 0.051 mV; samples 1, 2, 3 and 5 stop | | | open: four runs stop with "timestep too small" |
+| comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.200 +- 0.022 mV | stopped | 0.256 +- 0.024 / 0.243 +- 0.021 mV | open: the ss run stops |
+| comp_shift (<= 1 mV), ten passes | comp_ramp | 0.011 +- 0.030 mV | stopped | 0.035 +- 0.038 mV | open: the ss run stops |
+| comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.154 to 0.207 mV, shift 0.019 to 0.098 mV | | | met |
 | sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
-| pd_current_stretch (<= 10 nA, tt; stretch) | wake | 21.7 nA | | | missed (stretch, gates nothing) |
+| pd_current_stretch (<= 10 nA, tt; stretch) | wake | 4.68 nA | | | met (stretch) |
 
-Unlocked figures behind the rows (same runs): at tt the supply power splits into OTA1 2.26 uW, OTA2
-0.79 uW, bias 0.60 uW, clkgen 0.10 uW, sequencer 0.02 uW and comparator 0.02 uW; the reference draws
-43 nA while converting. In power-down at tt the sequencer's six flops, clocked in reset, draw 16.4 nA of
-the 21.7 nA. The comparator's .noise estimate (source resistors noiseless) is 0.20 mV over a 263 MHz noise
-bandwidth (t_int = 1.9 ns) at tt, 0.15 mV over 91 MHz (5.5 ns) at ss and 0.28 mV over 526 MHz (0.95 ns)
-at ff. The OTA output range (gain down 6 dB) is 469 mV differential at ss.
+Unlocked figures behind the rows (same run): at tt the supply power splits into OTA1 and integ1 2.27 uW,
+integ2 0.79 uW, bias 0.60 uW, clkgen 0.21 uW, sequencer 0.03 uW and comparator 0.02 uW. In power-down at
+ff_1v32_70c the sequencer's kit cells draw 86.0 nA, clkgen 8.5, integ1 7.5, the comparator 5.4, integ2
+3.1 and the bias 1.4 nA; RST rests at VDD and RSTB at 3 uV. IB1 is 199 nA at tt, 153 nA at ss and 269 nA
+at ff, from the bias cell. The comparator's .noise estimate is 0.185 mV over 207 MHz (t_int 2.42 ns) at
+tt and 0.253 mV over 407 MHz (1.23 ns) at ff; the recovered sigma reads 1.04 and 1.08 (tt) and 1.01 and
+0.96 (ff) of the injected one. At -3 dBFS on transistors v1 peaks at 181 mV and v2 at 118 mV
+differential at tt; the OTA output range (gain down 6 dB) is 576 mV at tt and 496 mV at ss. The six
+crossings of supply, temperature and passives are in the crossings record (loop benches and bias
+start-up met everywhere).
 
-Planted fault: tests/faults/bias_startup_to_pg.patch steers the bias start-up current into the PMOS
-gates instead of NG (a one-label slip in the bias schematic). On a patched copy the core stays off after
-a power-down release and bias_start's iref_ratio falls to 3.5e-5 (tt), 4.8e-6 (ss) and 1.1e-3 (ff), so
-bias_startup fails (the fault runs of the CI run of 2026-12-25); the sign-off run plants it as its
-[[fault]] and reports it caught. The comparator fault tests/faults/comp_no_reset.patch is
-written but not entered (see signoff/pending).
+Planted faults, each entered in its configuration and caught in the CI run: the bias start-up current
+steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at ss, caught by
+bias_startup), and an open unit of integ1's Ci array in the layout script
+(tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim against 8).
 
 ### Simulation time
 
-CPU time of one run of each bench on this machine, from the logs of the sign-off run of 2026-12-25 (one
-thread per ngspice run; signoff runs up to eight at once). The whole modulator takes about 5.2 s of CPU
-per 7.8 us clock at tt with the 100 ns step limit (mod_sine: 172 decisions after READY in 15.5 minutes).
+CPU time of one run of each bench in the CI run of 2026-12-25 (one thread per ngspice run; signoff runs
+up to eight benches at once, and agree two ngspice runs each, so the cores were shared throughout and
+these times are longer than on an idle machine).
 
 | bench | clocks simulated | CPU per run |
 |---|---|---|
-| mod_sine (tt only) | about 180 | 15.5 min (19 min in the CI run, sharing the cores) |
-| agree (two ngspice runs side by side, per corner and sample) | about 150 each | 13 to 20 min |
-| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 7.5 min |
-| comp_ramp (comparator and clkgen only) | 800 decisions | 5 min (`signoff sim` at ff, 2026-12-25; 16 min of wall time in the CI run, sharing the cores) |
-| ota1_loop, ota2_loop | 8 plus AC | 10 to 25 s |
-| bias_start | none | 3 s |
+| mod_sine (tt only) | about 180 | 22.2 min (7.4 s a clock) |
+| agree (two ngspice runs side by side, per corner and sample) | about 150 each | see below |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 13.4 to 15.9 min |
+| comp_ramp (comparator and clkgen only) | 1,000 decisions at a corner, 400 on a mismatch sample | see below |
+| ota1_loop, ota2_loop | 8 plus AC | under a minute |
+| bias_start | none | seconds |
 
-A whole `.ci/run` on a clean clone took 55.5 minutes of wall time on 8 cores (339 minutes of CPU),
-of which the sign-off run took 55 minutes (CI run of 2026-12-25): inside the 120-minute CI limit but over
-the 30-minute aim; agree and mod_sine set the length.
+A whole `.ci/run` on a clean clone took 85.5 minutes of wall time on 8 cores in that run, while other
+simulations shared the machine; the uncontended figure is below.
 
 ## Using it
 
