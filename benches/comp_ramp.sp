@@ -6,13 +6,16 @@ comp_ramp: comparator noise by the ramp method, sigma sized from .noise, clocked
 .param passes = 10
 * A pass is 100 clocks, about 1.7 CPU-minutes with the whole clkgen, so ten passes and four on a
 * mismatch sample keep the eight runs of a sign-off inside its CI budget; the standard errors printed
-* set the digits. A mismatch sample reads pass or fail against bars ten times its sigma.
+* set the digits. A mismatch sample reads pass or fail against bars ten times its sigma. The three
+* offset searches before the ramp add about 80 clocks.
 .param passes_mismatch = 4
 .param warmup = 2
 * set from the control section
 .param sigma_inj = 0
 .param offset = 0
 .param span = 0
+.param lead = 0
+.param memory = 0
 .param rhold = 1e15
 .param clock_dc = 0
 
@@ -37,10 +40,16 @@ xdut vdd 0 en inp inn ckc q qb comp
 
 * triangle ramp, one level per decision; its corners fall in mid-phi1, clear of every clock edge, so
 * decision j of a rising ramp sees offset - span/2 + (j + 3/4) span/levels and of a falling one
-* offset + span/2 - (j + 3/4) span/levels (CKC's 20 ns lag moves that by 0.3% of a step)
+* offset + memory + span/2 - (j + 3/4) span/levels (CKC's 20 ns lag moves that by 0.3% of a step)
 vramp ramp 0 dc {offset-span/2} pwl(0 {offset-span/2} {levels*period} {offset+span/2} {2*levels*period} {offset-span/2}) r=0 td={(warmup-0.25)*period}
+* memory: the threshold after a 1 less the one after a 0, added during each falling ramp, so that each
+* ramp is centred on its own direction's threshold; its 5 ns steps sit on the ramp's corners
+vcentre centre ramp pulse(0 {memory} {(warmup-0.25+levels)*period} 5n 5n {levels*period-5n} {2*levels*period})
+* lead: added to the input until the ramp starts, so that the warmup decisions see another level than
+* the decisions after them: forced decisions before an offset search's trial and before the ramp
+vlead lead centre pwl(0 {lead} {(warmup-0.25)*period} {lead} {(warmup-0.25)*period+5n} 0)
 * noise steps in mid-phi2, one fresh sample per decision; vnoise is also the .noise input
-vnoise sum ramp dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
+vnoise sum lead dc 0 ac 1 trrandom(2 {period} {period/4} {sigma_inj} 0)
 
 * trrandom restarts from the run's seed at every reset, and every corner runs at the same seed. One
 * to three of these idle sources, by the supply, draw a number beside each of vnoise's, so that each
@@ -81,7 +90,6 @@ imm2 vdd mm2 1u
 set noaskquit
 let half_vdd = vdd_v / 2
 let t_short = 2 * period
-let t_search = 0.75 * period
 
 * integration time: from CK's rise through VDD/2 to the outputs' mean falling one PMOS threshold
 * below VDD, when the regenerative PMOS start to conduct; second decision, zero differential input
@@ -126,36 +134,83 @@ if sigma <= 0
 end
 set sigma = "$&sigma"
 
-* offset: bisection on a DC input, noiseless, first decision after EN rises
+* offsets: three bisections of +-60 mV on a DC input, noiseless. The first decides at the first clock
+* after EN rises, from the reset state. The second and third decide at the clock of the first ramp
+* decision, after the warmup decisions were forced to 0 (second) or to 1 (third) by an input 20 mV below
+* or above the first threshold, and the last of them is checked. A comparator with memory has one
+* threshold after a 0, which the rising ramp meets, and another after a 1, which the falling ramp meets.
+* Each trial takes the ramp run's largest step, a period: the comp_no_reset fault's memory, held on
+* floating outputs, read 35.2 mV with 10 ns steps and 34.6 mV with the ramp's, three sigma apart
 setplot const
-let low = -60m
-let high = 60m
-let step_count = 0
-dowhile step_count < 13
-  let middle = (low + high) / 2
-  alterparam rhold = 1e15
-  alterparam clock_dc = 0
-  alterparam offset = $&middle
-  reset
-  save v(q)
-  tran 10n $&t_search
-  let decided = v(q)[length(v(q)) - 1]
-  set decided = "$&decided"
-  setplot const
-  if $decided > half_vdd
-    let high = middle
-  else
-    let low = middle
+let force = 20m
+let t_fresh = 0.75 * period
+let t_forced = (warmup - 0.25) * period
+let t_after = (warmup + 0.75) * period
+let offset_fresh = 0
+let offset_after0 = 0
+let offset_after1 = 0
+foreach search_no 0 1 2
+  let low = -60m
+  let high = 60m
+  let step_count = 0
+  dowhile step_count < 13
+    let middle = (low + high) / 2
+    let lead_v = 0
+    let t_search = t_fresh
+    if $search_no > 0
+      let lead_v = offset_fresh + (2 * $search_no - 3) * force - middle
+      let t_search = t_after
+    end
+    alterparam rhold = 1e15
+    alterparam clock_dc = 0
+    alterparam offset = $&middle
+    alterparam lead = $&lead_v
+    reset
+    save v(q)
+    tran $&period $&t_search 0 $&period
+    let decided = v(q)[length(v(q)) - 1]
+    set decided = "$&decided"
+    let forced = -1
+    if $search_no > 0
+      meas tran forced find v(q) at=$&t_forced
+    end
+    set forced = "$&forced"
+    setplot const
+    if $search_no > 0
+      let forced_one = $forced gt half_vdd
+      let want_one = $search_no eq 2
+      if ($forced < 0) or (forced_one <> want_one)
+        echo "comp_ramp: search $search_no, the last warmup decision was not forced (Q $forced V)"
+        quit 1
+      end
+    end
+    if $decided > half_vdd
+      let high = middle
+    else
+      let low = middle
+    end
+    let step_count = step_count + 1
   end
-  let step_count = step_count + 1
+  if abs(low + high) / 2 > 59m
+    echo "comp_ramp: offset of search $search_no outside +-60 mV"
+    quit 1
+  end
+  if $search_no eq 0
+    let offset_fresh = (low + high) / 2
+  end
+  if $search_no eq 1
+    let offset_after0 = (low + high) / 2
+  end
+  if $search_no eq 2
+    let offset_after1 = (low + high) / 2
+  end
 end
-let offset_found = (low + high) / 2
-if abs(offset_found) > 59m
-  echo "comp_ramp: offset outside +-60 mV"
-  quit 1
-end
+let memory_v = offset_after1 - offset_after0
 
-* ramp of +-5 sigma about the offset in steps of sigma/5, both directions, with the noise injected
+* ramp of +-5 sigma in steps of sigma/5, both directions, with the noise injected: the rising ramp
+* about the threshold after a 0, the falling one about the threshold after a 1. Its warmup decisions are
+* forced to 0 as in the second search, so that the first rising ramp starts after a 0 too (from the
+* reset state, a comparator with memory can decide 1 at the ramp's start and keep it)
 let span_v = 10 * $sigma
 let decisions = 2 * levels * passes_run
 let t_first = (warmup + 0.75) * period
@@ -165,7 +220,10 @@ let t_last = t_first + (decisions - 1) * period
 let t_stop = t_last + period / 8
 alterparam rhold = 1e15
 alterparam clock_dc = 0
-alterparam offset = $&offset_found
+alterparam offset = $&offset_after0
+alterparam memory = $&memory_v
+let lead_v = offset_fresh - force - (offset_after0 - span_v / 2)
+alterparam lead = $&lead_v
 alterparam span = $&span_v
 alterparam sigma_inj = $sigma
 reset
@@ -188,7 +246,7 @@ let position = count - 2 * levels * pass
 let falling = position ge levels
 let direction = 1 - 2 * falling
 let step_index = position - levels * falling
-let level_mv = 1e3 * (offset_found + direction * (span_v / levels * (step_index + 0.75) - span_v / 2))
+let level_mv = 1e3 * (offset_after0 + falling * memory_v + direction * (span_v / levels * (step_index + 0.75) - span_v / 2))
 let decision = v(q) gt half_vdd
 let q_v = v(q)
 let sigma_inj_mv = 1e3 * $sigma + 0 * count
@@ -200,13 +258,17 @@ setplot const
 let sigma_est_mv = 1e3 * $sigma
 let t_int_ns = 1e9 * $t_int
 let noise_bw_mhz = 1e-6 * noise_bw
-let offset_mv = 1e3 * offset_found
+let offset_fresh_mv = 1e3 * offset_fresh
+let offset_after0_mv = 1e3 * offset_after0
+let offset_after1_mv = 1e3 * offset_after1
 let step_mv = 1e3 * span_v / levels
 echo "comp_ramp: sigma_est_mv is an estimate from .noise over 1/(2 t_int), injected in the ramp run"
 echo "sigma_est_mv = $&sigma_est_mv"
 echo "t_int_ns = $&t_int_ns"
 echo "noise_bw_mhz = $&noise_bw_mhz"
-echo "offset_mv = $&offset_mv"
+echo "offset_fresh_mv = $&offset_fresh_mv"
+echo "offset_after0_mv = $&offset_after0_mv"
+echo "offset_after1_mv = $&offset_after1_mv"
 echo "step_mv = $&step_mv"
 echo "passes = $&passes_run"
 echo "mismatch_sample = $&mismatch"

@@ -121,6 +121,25 @@ def test_shift_keeps_its_sign_beside_its_magnitude(tmp_path):
     assert values["crossing_fall_mv"] == pytest.approx(0.1, abs=2e-6)
 
 
+def test_ramps_centred_on_their_own_thresholds(tmp_path):
+    # comp_ramp centres the falling ramp on the threshold after a 1: a comparator that repeats its last
+    # decision over 70 mV gets falling levels 70 mV below the rising ones, and reads the whole shift
+    lines = known_lines()
+    for number, line in enumerate(lines[1:], start=1):
+        fields = line.split()
+        if float(fields[2]) < 0:
+            fields[4] = f"{float(fields[4]) - 70:.8e}"
+            lines[number] = " ".join(fields)
+    place(tmp_path, lines)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["shift_signed_mv"] == pytest.approx(70.1, abs=2e-5)
+    assert values["shift_mv"] == pytest.approx(70.1, abs=2e-5)
+    assert values["crossing_fall_mv"] == pytest.approx(-70.1, abs=2e-5)
+    assert values["sigma_fall_mv"] == pytest.approx(EXPECTED["sigma_fall_mv"], abs=2e-5)
+
+
 def test_one_pass_has_no_standard_error(tmp_path):
     lines = [line for line in known_lines() if not line.split()[1].startswith("1.")]
     place(tmp_path, lines)
