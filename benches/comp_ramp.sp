@@ -139,8 +139,9 @@ set sigma = "$&sigma"
 * decision, after the warmup decisions were forced to 0 (second) or to 1 (third) by an input 20 mV below
 * or above the first threshold, and the last of them is checked. A comparator with memory has one
 * threshold after a 0, which the rising ramp meets, and another after a 1, which the falling ramp meets.
-* Each trial takes the ramp run's largest step, a period: the comp_no_reset fault's memory, held on
-* floating outputs, read 35.2 mV with 10 ns steps and 34.6 mV with the ramp's, three sigma apart
+* Each trial takes the ramp run's largest step, a period: the comp_no_reset fault holds its memory on
+* floating outputs, and its threshold after a 0 read 35.21 mV with 10 ns steps against 34.86 mV with
+* the ramp's (tt), about two sigma apart
 setplot const
 let force = 20m
 let t_fresh = 0.75 * period
