@@ -307,3 +307,23 @@ at ss_1v08_0c took its .noise point from a failed operating point (gmin and sour
 ngspice's transient fallback) into an estimate of 148,837 mV, so that its ramp run was void. The
 agree trials were stopped unfinished to free the cores. Not kept: the shunt stays at 3 fF, and the
 stops stay listed.
+
+## comp_ramp: a comparator with memory left the ramp's span
+comp_ramp found one offset, from the reset state, and centred both ramps on it. A comparator whose
+threshold depends on its last decision meets one threshold on the rising ramp (after 0s) and another on
+the falling ramp (after 1s). With more than about 0.9 mV between them the falling ramp missed its
+transition and the post script stopped, so the comp_no_reset fault (about 70 mV of memory) could not be
+judged (hysteresis measured on scratch decks at tt, and a model of the estimator at comp_ramp's
+geometry). Trying the fix on that fault showed three more causes:
+- The reset state is neither state: 0.007 mV from reset against +-35.2 mV after a 0 or a 1 at tt.
+- The ramp's warmup decisions, made from the reset state, decided 1, so the first rising pass never
+  crossed.
+- The fault's threshold moved with the search's time step (35.21 mV at 10 ns, 34.86 mV at the ramp
+  run's one-period step), which left mismatch sample 1's rising crossing 2.84 sigma from the ramp's
+  end, where 3 are needed.
+Fix: three noiseless searches (from reset; after the warmup forced to 0; after it forced to 1), each
+ramp centred on its own direction's threshold, the ramp's warmup forced to 0, and the searches at the
+ramp run's step. The clean comparator reads as before at tt (sigma 0.192 and 0.206 mV, shift 0.000 +-
+0.030 mV against 0.192, 0.200 and 0.011 mV; `signoff sim` at tt, 2026-12-25). The fault reads shift_mv
+69.39 mV at tt and 71.92 and 67.43 mV on mismatch samples 1 and 2 (patched copies, 2026-12-25), and is
+entered against comp_shift_mismatch.
