@@ -41,7 +41,9 @@ record").
      - The summing nodes and the CMFB control node reach the loop benches only through capacitors, so
        their AC operating point is set by leakage.
      - Binding (OTA gain and margins)
-     - SUMP, SUMN and CMC are bench-only pins tied through 1 GOhm to their switched steady-state values.
+     - SUMP, SUMN and CMC are bench-only pins tied through 1 GOhm to their switched steady-state values;
+       a held operating point more than 10 mV off is redone with clkgen's held latch started, and the
+       bench stops if it stays off.
      - ota1_loop and ota2_loop print the AC operating point of these nodes next to the transient's.
    * - R5
      - With PD held low during a supply ramp the flops start at random, so READY can be high before the
@@ -93,7 +95,8 @@ record").
      - Binding (every whole-circuit row)
      - The stop was traced to a Newton iterate that the kit's compiled MOS model does not limit, on the
        nodes with the least capacitance, and to retries that start from its NaN (design failures). Every
-       node carries 1 fF and 10 TOhm; options are validated side by side against the tight setting.
+       node carries 3 fF and 1 TOhm; options are validated side by side against the tight setting. Three
+       CI runs still stop (agree at tt and ss, comp_ramp at ss) and stay open; 5 fF was tried and not kept.
      - The two short reproductions before and after; wake at tt side by side (READY clock, wake and power
        figures); the CI run.
    * - D2
@@ -121,7 +124,10 @@ record").
      - Binding (comparator sigma and shift)
      - Ten passes at the corners and four on a mismatch sample, with standard errors, a noise sequence
        spread over the corners, and an end check on the record's own sigma that holds for any pass count.
-     - comp_ramp at three corners and five samples; the estimator's tests.
+       Thresholds after a forced 0 and a forced 1, each ramp centred on its own, so that a comparator
+       with memory is judged rather than stopping the bench.
+     - comp_ramp at three corners and five samples; the estimator's tests; the planted comparator fault
+       (outputs never precharged) against comp_shift_mismatch.
    * - D6
      - Records not true as written (R2's row, the pending header and current, R1's tt peaks against the ss
        range, mod_sine's phase comment).
@@ -153,5 +159,5 @@ record").
      - Twenty comparator passes break the 30-minute run limit and stretch CI.
      - Process (CI time)
      - Ten passes rather than twenty (a pass costs about 1.7 CPU-minutes), four on a mismatch sample, with
-       their standard errors printed.
+       their standard errors printed; comp_ramp has its own 60 minutes.
      - The README's time table from the CI run.
