@@ -104,15 +104,20 @@ def test_unequal_passes_give_a_standard_error(tmp_path):
     assert lines["sigma_fall_mv"] == "0.173205"
 
 
-def test_shift_keeps_its_sign_beside_its_magnitude(tmp_path):
-    # falling levels raised by 0.2 mV: the falling crossing moves to +0.1 mV, above the rising one
+def falling_levels_moved(move_mv):
+    """The known record with every falling ramp's level moved by move_mv."""
     lines = known_lines()
     for number, line in enumerate(lines[1:], start=1):
         fields = line.split()
         if float(fields[2]) < 0:
-            fields[4] = f"{float(fields[4]) + 0.2:.8e}"
+            fields[4] = f"{float(fields[4]) + move_mv:.8e}"
             lines[number] = " ".join(fields)
-    place(tmp_path, lines)
+    return lines
+
+
+def test_shift_keeps_its_sign_beside_its_magnitude(tmp_path):
+    # falling levels raised by 0.2 mV: the falling crossing moves to +0.1 mV, above the rising one
+    place(tmp_path, falling_levels_moved(0.2))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
@@ -124,13 +129,7 @@ def test_shift_keeps_its_sign_beside_its_magnitude(tmp_path):
 def test_ramps_centred_on_their_own_thresholds(tmp_path):
     # comp_ramp centres the falling ramp on the threshold after a 1: a comparator that repeats its last
     # decision over 70 mV gets falling levels 70 mV below the rising ones, and reads the whole shift
-    lines = known_lines()
-    for number, line in enumerate(lines[1:], start=1):
-        fields = line.split()
-        if float(fields[2]) < 0:
-            fields[4] = f"{float(fields[4]) - 70:.8e}"
-            lines[number] = " ".join(fields)
-    place(tmp_path, lines)
+    place(tmp_path, falling_levels_moved(-70))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
