@@ -31,7 +31,7 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
 | function_typical, track error (<= 2 %FS) | mod_sine | 0.110 %FS | | | met |
-| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped / met | met / stopped | 0.113 / 0.116 %FS | open: two of six runs stop |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.113 / 0.116 %FS | open: at tt and ss one of the two cases stops, and agree then prints neither |
 | function_corners on five mismatch samples at tt | agree | worst 0.445 / 0.394 %FS (sample 2) | | | met (no row of its own) |
 | power (<= 8 uW, tt) | wake | 3.92 uW | 2.47 uW | 6.64 uW | met |
 | pd_current (<= 100 nA, ff) | wake | 4.68 nA | 0.78 nA | 112.0 nA | open: over the limit at ff after three attempts (sequencer 86.0 nA) |

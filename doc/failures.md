@@ -327,3 +327,9 @@ ramp run's step. The clean comparator reads as before at tt (sigma 0.192 and 0.2
 0.030 mV against 0.192, 0.200 and 0.011 mV; `signoff sim` at tt, 2026-12-25). The fault reads shift_mv
 69.39 mV at tt and 71.92 and 67.43 mV on mismatch samples 1 and 2 (patched copies, 2026-12-25), and is
 entered against comp_shift_mismatch.
+In the CI run on a clean clone after this change (2026-12-25) the clean comparator's runs at tt and on
+the five mismatch samples finished and met their rows (tt: sigma 0.192 and 0.206 mV, shift 0.000 mV),
+but the ten-pass run at ff_1v32_70c, which had finished before, stopped with 'timestep too small' at
+1.16 ms (node en), and the one at ss_1v08_0c at 3.21 ms (node clk) instead of 1.90 ms: the searches'
+extra clocks moved the stops of the kit model's divergent Newton steps (above), about one in a thousand
+clocks in these runs. The comparator rows at ss and ff stay open.
