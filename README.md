@@ -44,45 +44,52 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.52 / 84.48 | 107.2 / 86.38 | 87.84 / 83.59 | met |
 | ota2_cm_pm (>= 55 deg) | ota2_loop | 73.53 | 73.57 | 73.11 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.200 +- 0.022 mV | stopped | 0.256 +- 0.024 / 0.243 +- 0.021 mV | open: the ss run stops |
-| comp_shift (<= 1 mV), ten passes | comp_ramp | 0.011 +- 0.030 mV | stopped | 0.035 +- 0.038 mV | open: the ss run stops |
-| comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.154 to 0.207 mV, shift 0.019 to 0.098 mV | | | met |
+| comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.206 +- 0.023 mV | stopped | stopped | open: the ss and ff runs stop |
+| comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
+| comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
 | sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
 | pd_current_stretch (<= 10 nA, tt; stretch) | wake | 4.68 nA | | | met (stretch) |
 
-Unlocked figures behind the rows (same run): at tt the supply power splits into OTA1 and integ1 2.27 uW,
-integ2 0.79 uW, bias 0.60 uW, clkgen 0.21 uW, sequencer 0.03 uW and comparator 0.02 uW. In power-down at
+Unlocked figures behind the rows (same run): at tt the supply power splits into integ1 2.27 uW, integ2
+0.79 uW, bias 0.60 uW, clkgen 0.21 uW, sequencer 0.03 uW and comparator 0.02 uW. In power-down at
 ff_1v32_70c the sequencer's kit cells draw 86.0 nA, clkgen 8.5, integ1 7.5, the comparator 5.4, integ2
 3.1 and the bias 1.4 nA; RST rests at VDD and RSTB at 3 uV. IB1 is 199 nA at tt, 153 nA at ss and 269 nA
 at ff, from the bias cell. The comparator's .noise estimate is 0.185 mV over 207 MHz (t_int 2.42 ns) at
-tt and 0.253 mV over 407 MHz (1.23 ns) at ff; the recovered sigma reads 1.04 and 1.08 (tt) and 1.01 and
-0.96 (ff) of the injected one. At -3 dBFS on transistors v1 peaks at 181 mV and v2 at 118 mV
-differential at tt; the OTA output range (gain down 6 dB) is 576 mV at tt and 496 mV at ss. The six
-crossings of supply, temperature and passives are in the crossings record (loop benches and bias
-start-up met everywhere).
+tt, and the recovered sigma reads 1.04 (rising) and 1.12 (falling) of the injected one; its thresholds
+after a 0 and after a 1 agree within one search step (15 uV). At -3 dBFS on transistors v1 peaks at
+181 mV and v2 at 118 mV differential at tt; the OTA output range (gain down 6 dB) is 576 mV at tt and
+496 mV at ss. The six crossings of supply, temperature and passives are in the crossings record (loop
+benches and bias start-up met everywhere; wake met at four, stopped at one, and repeats the ff
+power-down miss at the sixth).
 
 Planted faults, each entered in its configuration and caught in the CI run: the bias start-up current
 steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at ss, caught by
-bias_startup), and an open unit of integ1's Ci array in the layout script
-(tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim against 8).
+bias_startup); the comparator's output precharge gates on VDD (tests/faults/comp_no_reset.patch; shift
+64.2 to 71.9 mV on the five mismatch samples, caught by comp_shift_mismatch); and an open unit of
+integ1's Ci array in the layout script (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS:
+9 cap_cmim against 8).
 
 ### Simulation time
 
-CPU time of one run of each bench in the CI run of 2026-12-25 (one thread per ngspice run; signoff runs
-up to eight benches at once, and agree two ngspice runs each, so the cores were shared throughout and
-these times are longer than on an idle machine).
+Time of each run in the CI run on a clean clone of 2026-12-25 (commit 71ad83d; one thread per ngspice
+run, up to eight runs at once on 8 cores, and agree's two cases side by side, so that agree's sixteen
+ngspice runs shared the cores during its first half hour). Wall time is from the run folders' file
+times; CPU time is ngspice's own where its log prints it.
 
-| bench | clocks simulated | CPU per run |
+| bench | clocks simulated | time per run |
 |---|---|---|
-| mod_sine (tt only) | about 180 | 22.2 min (7.4 s a clock) |
-| agree (two ngspice runs side by side, per corner and sample) | about 150 each | see below |
-| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 13.4 to 15.9 min |
-| comp_ramp (comparator and clkgen only) | 1,000 decisions at a corner, 400 on a mismatch sample | see below |
-| ota1_loop, ota2_loop | 8 plus AC | under a minute |
+| mod_sine (tt only) | about 180 | 19.8 CPU-minutes (6.6 s a clock) |
+| agree (two cases side by side, per corner and sample) | about 150 each | 32 to 33 minutes of wall time at half a core each (the tt run stopped after 12) |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 5.9 (ss), 7.9 (ff) and 11.0 (tt) CPU-minutes |
+| comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 15.8 minutes of wall time at tt, 7.1 to 7.4 on a mismatch sample |
+| ota1_loop, ota2_loop | 8 plus AC | 25 to 60 s of wall time |
 | bias_start | none | seconds |
+| the comparator fault (comp_ramp on five patched mismatch samples, four at once) | 480 each | 14 minutes of wall time |
 
-A whole `.ci/run` on a clean clone took 85.5 minutes of wall time on 8 cores in that run, while other
-simulations shared the machine; the uncontended figure is below.
+The whole `.ci/run` took 75.2 minutes of wall time (the pewmod sign-off 73.8 of them: its benches 59.8,
+the planted faults 14.0), over the 75-minute aim by 9 s; mod_sine, which starts only when agree and wake
+have freed their cores, sets the end of the benches. The configurations now run side by side; the
+timing of that form is in the next CI run's log.
 
 ## Using it
 
