@@ -88,8 +88,9 @@ times; CPU time is ngspice's own where its log prints it.
 
 The whole `.ci/run` took 75.2 minutes of wall time (the pewmod sign-off 73.8 of them: its benches 59.8,
 the planted faults 14.0), over the 75-minute aim by 9 s; mod_sine, which starts only when agree and wake
-have freed their cores, sets the end of the benches. The configurations now run side by side; the
-timing of that form is in the next CI run's log.
+have freed their cores, sets the end of the benches. A second CI run on a clean clone the same evening,
+with the two configurations side by side (commit 41a3453), took 77.4 minutes (pewmod's benches 63.2,
+its faults 13.8), so that form was reverted.
 
 ## Using it
 
