@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture test rules signoff crossings clean
+.PHONY: all netlists seq layout picture figures test rules signoff crossings clean
 
 all: netlists seq layout
 
@@ -45,6 +45,14 @@ picture: doc/integ1_layout.png
 
 doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# the datasheet's transistor plots, from the records of a sign-off run (RUNS: its spec folder, or a
+# `signoff sim` folder such as build/signoff/pewmod.sim.wake/spec)
+RUNS ?= build/signoff/pewmod/spec
+
+figures:
+	$(PYTHON) -m pewmod.figures wake $(RUNS)/wake/tt_1v20_27c doc/wake_tt.png
+	$(PYTHON) -m pewmod.figures ramp $(RUNS)/comp_ramp/tt_1v20_27c doc/comp_ramp_tt.png
 
 seq: build/seq/seq.spice
 

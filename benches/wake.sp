@@ -50,6 +50,9 @@ cready ready 0 20f
 .control
 run
 rusage trantime tranpoints
+
+* the wake-up record for the datasheet's waveform
+wrdata wake_record.txt v(pd) v(xdut.bok) v(xdut.rst) v(ready) v(bs) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) vdd#branch
 let tclk = 7.8125e-6
 meas tran vdd_v find v(vdd) at=1e-6
 let half = vdd_v / 2
