@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture test rules signoff crossings clean
+.PHONY: all netlists seq layout picture test rules signoff crossings model-sweep model-spectrum clean
 
 all: netlists seq layout
 
@@ -82,6 +82,15 @@ crossings: all
 	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.run.log 2>/dev/null; \
 	  grep -E '^row |^Not a sign-off' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# The model's datasheet curves, from the hand-typed nominal parameter set for now
+MODEL_PARAMS ?= tests/cases/model_params_nominal.json
+
+model-sweep:
+	$(PYTHON) -m pewmod.model_plots sweep --params $(MODEL_PARAMS) --out doc/model_sweep.png
+
+model-spectrum:
+	$(PYTHON) -m pewmod.model_plots spectrum --params $(MODEL_PARAMS) --out doc/model_spectrum.png
 
 clean:
 	rm -rf build

@@ -118,6 +118,25 @@ failing item is on the list of open items in signoff/pending, and the design is 
 Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), and Python 3 with numpy,
 scipy, pytest and the klayout module (the layout rule script and picture).
 
+### The real-number model
+
+model/pewmod.sv holds a real-number model of the modulator for Icarus (`iverilog -g2012`), with the
+sequencer's own RTL compiled beside it and the testbench model/pewmod_bench.sv around it. It follows the
+loop's difference equations phase by phase, with each integrator's finite gain, settling (slewing,
+then a single pole at the loop's unity-gain frequency), clipping at the OTA's output range, kT/C noise
+and OTA noise (white over the loop's noise bandwidth plus 1/f from a bank of one first-order filter a
+decade), the comparator's offset and noise, and the bias start-up delay. Its parameters are one JSON
+object per corner (tests/cases/model_params_nominal.json is a hand-typed nominal set). With `+ideal` it
+is the ideal loop, bit for bit equal to the difference equations.
+
+    python3 -m pewmod.model_sndr --params tests/cases/model_params_nominal.json
+    make model-sweep model-spectrum
+
+The first prints the SNDR of a -3 dBFS, 119.1 Hz sine over 2^16 decisions after READY; the make
+targets draw doc/model_sweep.png (SNDR against amplitude, -80 to 0 dBFS) and doc/model_spectrum.png.
+With the nominal set the model gives 79.49 dB (seed 1; 79.67 and 79.91 dB with seeds 2 and 3) and the
+ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in ideal mode).
+
 ## Ports
 
 | port | direction | function |

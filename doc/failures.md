@@ -333,3 +333,11 @@ but the ten-pass run at ff_1v32_70c, which had finished before, stopped with 'ti
 1.16 ms (node en), and the one at ss_1v08_0c at 3.21 ms (node clk) instead of 1.90 ms: the searches'
 extra clocks moved the stops of the kit model's divergent Newton steps (above), about one in a thousand
 clocks in these runs. The comparator rows at ss and ff stay open.
+
+## model: READY unknown in power-down at the start of a model run
+The model's first bench drove PD high from time zero. The sequencer's flops reset on release_n's
+falling edge, and a level that is low from the first instant has no edge in Icarus, so the shift
+register stayed unknown, and READY with it, until the first clock after the bias started. The bench's
+power-down watch counted three clock edges with READY not low (model bench, nominal parameter set). The
+bench now holds PD unknown for the first nanosecond, as at power-up, and then raises it, so the reset
+sees an edge. The transistor netlist is not affected, because its flops reset on the level.
