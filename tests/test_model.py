@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from pewmod import bitstream, model, spectrum
 from pewmod.model import DC, Model, Sine
@@ -24,13 +25,13 @@ STEP_BENCH = r"""
 `timescale 1ns / 1ps
 module integrator_step;
     logic phi1 = 1'b0, phi2 = 1'b0, RST = 1'b0;
-    real gain_db, ugf_hz, slew, ktc_v2, noise_v2, ratio, x, out;
+    real gain_db, ugf_hz, slew, ktc_v2, noise_v2, corner_hz, ratio, x, out;
     int transfers;
     pewmod_integrator #(.STREAM(1)) dut (
         .phi1(phi1), .phi2(phi2), .RST(RST), .ideal(1'b0), .x(x), .dac(0.0),
         .k_in(ratio), .k_dac(0.0), .ratio(ratio), .ktc_v2(ktc_v2),
         .gain_db(gain_db), .ugf_hz(ugf_hz), .slew_pos_v_per_s(slew), .slew_neg_v_per_s(slew),
-        .clip_v(10.0), .noise_v2_per_hz(noise_v2), .flicker_corner_hz(0.0),
+        .clip_v(1.0e9), .noise_v2_per_hz(noise_v2), .flicker_corner_hz(corner_hz),
         .fclk_hz(128.0e3), .t_settle_s(3.87e-6), .seed(5), .out(out));
     initial begin
         void'($value$plusargs("gain_db=%f", gain_db));
@@ -38,13 +39,14 @@ module integrator_step;
         void'($value$plusargs("slew=%f", slew));
         void'($value$plusargs("ktc_v2=%f", ktc_v2));
         void'($value$plusargs("noise_v2=%f", noise_v2));
+        void'($value$plusargs("corner_hz=%f", corner_hz));
         void'($value$plusargs("ratio=%f", ratio));
         void'($value$plusargs("x=%f", x));
         void'($value$plusargs("transfers=%d", transfers));
         repeat (transfers) begin
-            #10 phi1 = 1'b1;
+            #30.5 phi1 = 1'b1;
             #3870 phi1 = 1'b0;
-            #20 phi2 = 1'b1;
+            #41 phi2 = 1'b1;
             #3870 phi2 = 1'b0;
             #1 $display("state = %.15e", dut.state);
         end
@@ -72,9 +74,10 @@ def step_bench(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-s", "integrator_step", "-o", str(executable), str(folder / "integrator_step.sv"),
                     str(ROOT / "model" / "pewmod.sv"), str(ROOT / "rtl" / "pewmod_seq.sv")], check=True)
 
-    def run(transfers, gain_db=200.0, ugf_hz=1e9, slew=1e12, ktc_v2=0.0, noise_v2=0.0, ratio=0.125, x=0.0):
+    def run(transfers, gain_db=200.0, ugf_hz=1e9, slew=1e12, ktc_v2=0.0, noise_v2=0.0, corner_hz=0.0, ratio=0.125, x=0.0):
         result = subprocess.run(["vvp", "-n", str(executable), f"+gain_db={gain_db}", f"+ugf_hz={ugf_hz}",
-                                 f"+slew={slew}", f"+ktc_v2={ktc_v2}", f"+noise_v2={noise_v2}", f"+ratio={ratio}",
+                                 f"+slew={slew}", f"+ktc_v2={ktc_v2}", f"+noise_v2={noise_v2}", f"+corner_hz={corner_hz}",
+                                 f"+ratio={ratio}",
                                  f"+x={x}", f"+transfers={transfers}"], capture_output=True, text=True, check=True)
         values = [float(line.split()[-1]) for line in result.stdout.splitlines() if line.startswith("state = ")]
         assert len(values) == transfers
@@ -161,6 +164,17 @@ def test_noise_per_transfer(step_bench):
     noise_v2, ugf_hz, ratio = 1e-14, 1e6, 0.5
     steps = np.diff(step_bench(4000, ugf_hz=ugf_hz, noise_v2=noise_v2, ratio=ratio))
     assert np.var(steps) == pytest.approx(ratio**2 * noise_v2 * np.pi / 2 * ugf_hz, rel=0.1)
+
+
+def test_flicker_noise_density(step_bench):
+    # kept noise ratio * v_n: S fc / f plus the white part, S (pi/2) ugf a sample; the clip is far off
+    noise_v2, corner_hz, ratio, ugf_hz = 1e-14, 1e8, 0.5, 1e9
+    steps = np.diff(step_bench(2**15, noise_v2=noise_v2, corner_hz=corner_hz, ratio=ratio, ugf_hz=ugf_hz))
+    frequency, density = signal.welch(steps, fs=FCLK, nperseg=2**13)
+    band = (frequency > 20) & (frequency < 2000)
+    expected = ratio**2 * noise_v2 * (corner_hz / frequency[band] + np.pi / 2 * ugf_hz * 2 / FCLK)
+    offset_db = np.mean(10 * np.log10(density[band] / expected))
+    assert offset_db == pytest.approx(0.0, abs=1.0)
 
 
 def test_parameter_set_checks(nominal):
