@@ -115,8 +115,9 @@ outside CI (logs in build/crossings/):
 `signoff` is a tool this project needs: it is installed on the design machines and is not part of this
 repository. Its last line decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the list of open items in signoff/pending, and the design is not signed off.
-Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), and Python 3 with numpy,
-scipy, pytest and the klayout module (the layout rule script and picture).
+Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), Icarus Verilog (the
+model), and Python 3 with numpy, scipy, pytest, matplotlib (the model's plots) and the klayout module (the
+layout rule script and picture).
 
 ### The real-number model
 
@@ -157,6 +158,7 @@ ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in i
 | xschem/ | leaf schematics: bias, integ1, integ2, comp, clkgen and their sub-blocks |
 | spice/ | the hand-written top level, pewmod.spice |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| model/ | the real-number model of the modulator and its testbench, for Icarus |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
 | benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration |
 | pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script |
