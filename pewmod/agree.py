@@ -1,8 +1,10 @@
-"""agree, transistor half: the whole modulator at +0.4 and -0.4 of full scale from READY.
+"""agree: the whole modulator on transistors and the model, at +0.4 and -0.4 of full scale from READY.
 
 Runs the two polarities as two ngspice processes side by side, each on the run's models and cell netlists
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and prints dc_err_pct_fs for each: the triangular-weighted mean of
-the first 128 decisions after READY against the triangular-weighted input sampled at the same edges.
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and meanwhile characterises the same cells for the model. For each
+polarity it prints dc_err_pct_fs, the triangular-weighted mean of the first 128 decisions after READY
+against the triangular-weighted input sampled at the same edges, and agree_pct_fs, the same weighted mean
+on transistors against the model's.
 """
 
 import os
@@ -11,11 +13,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pewmod import bitstream, waveform
+from pewmod import bitstream, characterise, model, waveform
 from pewmod.mod_sine_post import COLUMNS, decisions
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"pos": 0.4, "neg": -0.4}
+MODEL_SEED = 1
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* PEWMOD agree, {name}: DC at {level:+.1f} of full scale
@@ -61,15 +64,26 @@ def write_decks(folder, header, netlist):
     return decks
 
 
-def simulate(folder, decks):
-    running = {name: subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=open(folder / f"agree_{name}.log", "w"),
-                                      stderr=subprocess.STDOUT) for name, path in decks.items()}
+def start(folder, decks):
+    return {name: subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=open(folder / f"agree_{name}.log", "w"),
+                                   stderr=subprocess.STDOUT) for name, path in decks.items()}
+
+
+def finish(folder, running):
     for name, process in running.items():
         code = process.wait()
         text = (folder / f"agree_{name}.log").read_text(errors="replace")
         if code != 0 or ERRORS.search(text):
             found = ERRORS.search(text)
             raise RuntimeError(f"ngspice failed on the {name} case (exit {code}): {found[0] if found else 'see its log'}")
+
+
+def model_half(folder):
+    """The model's weighted means at both levels, its parameters from the run's own cells."""
+    params = model.check_params(characterise.measure(folder))
+    simulator = model.Model(folder / "model")
+    means = {name: model.agreement_figure(simulator, params, level, MODEL_SEED) for name, level in LEVELS.items()}
+    return params, means
 
 
 def figure(folder, name, vdd):
@@ -86,14 +100,27 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     decks = write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    simulate(folder, decks)
+    running = start(folder, decks)
+    try:
+        params, modelled = model_half(folder)
+    except BaseException:
+        for process in running.values():
+            process.kill()
+        raise
+    finish(folder, running)
+
+    print(model.sources_line(params))
     for name in LEVELS:
         transistor, applied = figure(folder, name, vdd)
         error = 100.0 * abs(transistor - applied)
+        agreement = 100.0 * abs(transistor - modelled[name])
         print(f"weighted_bits_{name} = {transistor:.5f}")
         print(f"weighted_input_{name} = {applied:.5f}")
+        print(f"weighted_model_{name} = {modelled[name]:.5f}")
         print(f"dc_err_{name}_pct_fs = {error:.4f}")
         print(f"dc_err_pct_fs = {error:.4f}")
+        print(f"agree_{name}_pct_fs = {agreement:.4f}")
+        print(f"agree_pct_fs = {agreement:.4f}")
 
 
 if __name__ == "__main__":

@@ -142,6 +142,11 @@ class Model:
                    pd_high_edges=int(figures["pd_high_edges"]), log=log)
 
 
+def sources_line(params):
+    """Which of the run's cells were simulated from their schematic and which from their extraction."""
+    return "model parameters from: " + ", ".join(f"{cell} {params['source'][cell]}" for cell in CELLS)
+
+
 def agreement_figure(model, params, level, seed):
     """Triangular-weighted mean of the first 128 decisions after READY at a DC level (full-scale units).
 

@@ -44,8 +44,7 @@ def main(argv=None):
         params = model.check_params(characterise.measure(folder))
 
     result, run, seconds = measure(params, folder)
-    for cell in model.CELLS:
-        print(f"model_source = {cell} {params['source'][cell]}")
+    print(model.sources_line(params))
     print(f"sndr_db = {result.sndr_db:.2f}")
     print(f"signal_hz = {result.signal_hz:.4f}")
     print(f"band_bins = {result.band_bins}")
