@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture test rules signoff crossings clean
+.PHONY: all netlists seq layout picture test rules logic flow signoff crossings clean
 
 all: netlists seq layout
 
@@ -65,6 +65,15 @@ test:
 rules:
 	$(PYTHON) -m pewmod.layout_rules build/layout/integ1.gds --top integ1 \
 	  --layer-map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# The sequencer's self-checking bench and reset test in Icarus (log in build/logic/)
+logic:
+	$(PYTHON) -m pewmod.logic_bench
+
+# The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners (work folder
+# build/flow/)
+flow:
+	$(PYTHON) -m pewmod.logic_flow
 
 signoff: all
 	signoff run signoff/pewmod.toml
