@@ -47,7 +47,12 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.206 +- 0.023 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
-| sndr, model_agreement, logic rows | — | | | | open: model and logic not built yet |
+| sndr, model_agreement | — | | | | open: model not built yet |
+| logic_bench, failed checks (0) | logic_bench | 0 of 36,408 | | | met (sequencer RTL in Icarus, no corner; `signoff sim`, 2026-12-26) |
+| logic_reset, unknown outputs after reset (0) | logic_bench | 0 | | | met (same run) |
+| logic_setup_slack, worst of slow and fast (>= 0 ns) | logic_flow | 6249.17 ns (slow) | | | met (stock flow, 5% derate; `signoff sim`, 2026-12-26) |
+| logic_hold_slack, worst of slow and fast (>= 0 ns) | logic_flow | 0.1165 ns (fast) | | | met (same run) |
+| logic_violations (0) | logic_flow | 0 | | | met (same run) |
 | pd_current_stretch (<= 10 nA, tt; stretch) | wake | 4.68 nA | | | met (stretch) |
 
 Unlocked figures behind the rows (same run): at tt the supply power splits into integ1 2.27 uW, integ2
@@ -69,6 +74,44 @@ bias_startup); the comparator's output precharge gates on VDD (tests/faults/comp
 integ1's Ci array in the layout script (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS:
 9 cap_cmim against 8).
 
+The sequencer's planted fault takes READY from the stage that also gives RSTB, so READY rises one clock
+early (tests/faults/seq_ready_early.patch). It is entered against logic_bench; applied to a copy, the
+bench counts 419 failed checks (`make test` and by hand, 2026-12-26). No CI run has planted it yet.
+
+### Wake-up logic
+
+The sequencer (rtl/pewmod_seq.sv) is a six-flop shift register that PD and BOK clear asynchronously.
+READY rises at the sixth CLK edge after the later of PD falling and BOK rising: two synchroniser
+stages, three clocks of RST, then READY one clock after RST falls. The bench (benches/logic/seq_tb.sv)
+drives the sequencer through a wrapper with the ports CLK, PD, BOK, EN, RST, RSTB and READY. It keeps
+its own count of clock edges since the release, and 10 ps after every input or output event it checks
+READY and RST against that count, EN against PD and RST against RSTB. Each case also counts the edges
+from the release to READY. The 116 cases are:
+
+| cases | what is varied |
+|---|---|
+| supply ramp (4) | flops start unknown, all one or alternating; PD or BOK reaches its level first; three clocks with BOK low before it rises |
+| wake-up (5) | BOK 1 us, 8.7 us and 4.3 clocks after PD; release 1 ns after an edge and with CLK low |
+| BOK during power-down (1) | BOK high while PD is high starts no count; the count then runs from PD |
+| PD during the count (80) | before the first edge at five points, and after each of the next seven edges on the edge, 1 ns after, with CLK high, on the falling edge and with CLK low; a 50 ns pulse, or 1.5 clocks with BOK falling and returning 2 us after PD |
+| BOK glitch (14) | BOK low for 1 ns or for 200 ns, before the first edge and after each edge up to READY's |
+| CLK stopped (12) | stopped high or low after each edge of the count for ten periods, then restarted; twice with PD pulsed while it stands |
+
+The reset test counts every output found unknown at any check once the flops have been reset. A release that
+falls exactly on a CLK edge is not a case, because the flops may count that edge or not (the
+architecture's extra clock for a metastable first edge).
+
+The flow (flow/config.mk, `make flow`) places the sequencer in a 140 x 140 um die with a 100 x 100 um
+core, the smallest that the kit's power ring allows. CLK is constrained at 128 kHz. PD and BOK are
+false paths, because they are asynchronous and the first two stages synchronise their release. RST,
+RSTB and READY carry an output delay of 20% of the period and a 20 fF load. The flow repairs the slow
+and fast corners together with a 0.05 ns hold margin and fills with sg13g2_fill_1 and sg13g2_fill_2
+only. The routed block has 19 cells: the six flops, a NOR with an inverted input, two inverters, three
+clock buffers, six port buffers and a tie cell. Each corner is then timed alone in OpenROAD on the
+flow's extracted parasitics with a derate of 0.95 early and 1.05 late. The setup slack is large at
+this clock, and the hold check that matters is between two flops of the shift register on different
+clock-tree leaves (0.1165 ns at the fast corner).
+
 ### Simulation time
 
 Time of each run in the CI run on a clean clone of 2026-12-25 (commit 71ad83d; one thread per ngspice
@@ -84,6 +127,8 @@ times; CPU time is ngspice's own where its log prints it.
 | comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 15.8 minutes of wall time at tt, 7.1 to 7.4 on a mismatch sample |
 | ota1_loop, ota2_loop | 8 plus AC | 25 to 60 s of wall time |
 | bias_start | none | seconds |
+| logic_bench (Icarus, 116 cases) | about 1,580 of the sequencer's clock | under a second |
+| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 45 s of wall time (flow 44.6 s; `signoff sim`, 2026-12-26) |
 | the comparator fault (comp_ramp on five patched mismatch samples, four at once) | 480 each | 14 minutes of wall time |
 
 The whole `.ci/run` took 75.2 minutes of wall time (the pewmod sign-off 73.8 of them: its benches 59.8,
@@ -107,6 +152,12 @@ with the project's own rule script:
 
     make layout rules
 
+Run the sequencer's self-checking bench and reset test in Icarus (log in build/logic/), and take the
+sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners (work folder
+build/flow/):
+
+    make logic flow
+
 Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
 outside CI (logs in build/crossings/):
 
@@ -115,7 +166,8 @@ outside CI (logs in build/crossings/):
 `signoff` is a tool this project needs: it is installed on the design machines and is not part of this
 repository. Its last line decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the list of open items in signoff/pending, and the design is not signed off.
-Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), and Python 3 with numpy,
+Other tools used: ngspice 45, xschem, Yosys with read_slang, Magic (the layout), Icarus Verilog 13 (the
+sequencer's bench), the OpenROAD flow scripts at $FLOW_HOME (the sequencer's flow), and Python 3 with numpy,
 scipy, pytest and the klayout module (the layout rule script and picture).
 
 ## Ports
@@ -139,8 +191,9 @@ scipy, pytest and the klayout module (the layout rule script and picture).
 | spice/ | the hand-written top level, pewmod.spice |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
-| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench |
+| flow/ | the sequencer's configuration for the stock OpenROAD flow, its constraints, timing and check scripts |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
 | doc/ | design review, review record, design failures, the layout picture |

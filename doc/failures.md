@@ -333,3 +333,10 @@ but the ten-pass run at ff_1v32_70c, which had finished before, stopped with 'ti
 1.16 ms (node en), and the one at ss_1v08_0c at 3.21 ms (node clk) instead of 1.90 ms: the searches'
 extra clocks moved the stops of the kit model's divergent Newton steps (above), about one in a thousand
 clocks in these runs. The comparator rows at ss and ff stay open.
+
+## logic bench: checks raced the stimulus
+The first bench drove PD, BOK and CLK with blocking assignments, and its checker looked at the outputs
+10 ps after every event. A case's own 10 ps wait for a check moved its later PD changes to 10 ps
+after a clock edge, the instant of the checker's look at that edge. The checker then read PD new and
+EN old, and counted 15 false "EN = not PD" failures. Every input is now driven by nonblocking assignment, so a
+check on that instant reads the old inputs and the old outputs together.
