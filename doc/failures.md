@@ -341,3 +341,10 @@ register stayed unknown, and READY with it, until the first clock after the bias
 power-down watch counted three clock edges with READY not low (model bench, nominal parameter set). The
 bench now holds PD unknown for the first nanosecond, as at power-up, and then raises it, so the reset
 sees an edge. The transistor netlist is not affected, because its flops reset on the level.
+
+## logic bench: checks raced the stimulus
+The first bench drove PD, BOK and CLK with blocking assignments, and its checker looked at the outputs
+10 ps after every event. A case's own 10 ps wait for a check moved its later PD changes to 10 ps
+after a clock edge, the instant of the checker's look at that edge. The checker then read PD new and
+EN old, and counted 15 false "EN = not PD" failures. Every input is now driven by nonblocking assignment, so a
+check on that instant reads the old inputs and the old outputs together.
