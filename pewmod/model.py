@@ -71,6 +71,18 @@ def load_params(path):
     return check_params(params)
 
 
+def parameter_arguments(params, seed, ideal=False):
+    """The plusargs by which pewmod_model reads its parameters: every number of the checked set, the
+    seed of its noise and, for the ideal loop, +ideal."""
+    params = check_params(params)
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 <= seed < 2**31 // 7919:
+        raise ValueError("the seed must be a small non-negative integer")
+    arguments = [f"+{key}={float(params[key])!r}" for key in NUMBERS] + [f"+seed={seed}"]
+    if ideal:
+        arguments.append("+ideal")
+    return arguments
+
+
 @dataclass(frozen=True)
 class DC:
     level: float                   # full-scale units
@@ -106,13 +118,9 @@ class Model:
             raise RuntimeError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
 
     def run(self, params, stimulus, decisions, seed, ideal=False):
-        params = check_params(params)
         if not isinstance(decisions, int) or decisions < 1:
             raise ValueError("the count of decisions must be a positive integer")
-        if not isinstance(seed, int) or not 0 <= seed < 2**31 // 7919:
-            raise ValueError("the seed must be a small non-negative integer")
-        arguments = [f"+{key}={float(params[key])!r}" for key in NUMBERS]
-        arguments += [f"+seed={seed}", f"+decisions={decisions}"]
+        arguments = parameter_arguments(params, seed, ideal) + [f"+decisions={decisions}"]
         if isinstance(stimulus, DC):
             arguments += ["+stimulus=dc", f"+level={float(stimulus.level)!r}"]
         elif isinstance(stimulus, Sine):
@@ -120,8 +128,6 @@ class Model:
                           f"+frequency_hz={float(stimulus.frequency_hz)!r}"]
         else:
             raise ValueError(f"unknown stimulus {stimulus!r}")
-        if ideal:
-            arguments.append("+ideal")
 
         with tempfile.TemporaryDirectory(dir=self.folder) as scratch:
             bits_path = Path(scratch) / "bits.txt"
