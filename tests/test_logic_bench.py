@@ -146,3 +146,16 @@ def test_sorry_from_icarus_fails(tmp_path):
     done = run_bench(tmp_path, tmp_path / "run")
     assert done.returncode != 0
     assert "sorry" in done.stderr
+
+
+def test_model_runs_on_the_bench_bok(tmp_path):
+    # without the force the model's own bias raises BOK 8 us after EN, and the bench's count fails
+    copy_sources(tmp_path)
+    wrapper = tmp_path / "benches" / "logic" / "model_dut.sv"
+    text = wrapper.read_text()
+    assert "initial force model.BOK = bias_ok;" in text
+    wrapper.write_text(text.replace("initial force model.BOK = bias_ok;", ""))
+    done = run_bench(tmp_path, tmp_path / "run")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["model_failures"] > 0 and values["sequencer_failures"] == 0

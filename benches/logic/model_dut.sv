@@ -4,15 +4,20 @@
 //
 // BOK: the bench drives it in place of the model's bias. One force, made once at time zero with a net
 // on its right-hand side, holds the model's BOK to that net for the whole run: Icarus takes this form
-// cleanly, where a force repeated in an always block with a changing right-hand side is refused.
+// cleanly, where a force repeated in an always block, or one whose right-hand side is a variable or a
+// part-select, is evaluated only once (its 'sorry').
 //
-// In the macro the bias is clamped off while EN is low, so BOK is low in power-down, falls with EN and
-// rises only after the bias has started, some microseconds after EN. The sequencer's clock is CLK
-// gated by EN, so PD falling while CLK is high is a clock edge at that instant; in the macro BOK is
-// still low then and the flops are held in reset, so that edge is never counted. Here the bench's BOK
-// reaches the model only while EN has been high for BIAS_START_NS, so the release always follows EN
-// and that edge keeps its place ahead of it, as in the macro. BIAS_START_NS is shorter than every BOK
-// delay of the bench, so the bench's own count of edges still holds.
+// The macro: its bias is clamped off while EN is low, so BOK is low in power-down, falls with EN (as
+// the model's bias) and rises only after the bias has started, microseconds after EN. The sequencer's
+// clock is CLK gated by EN, so PD falling while CLK is high is a clock edge at that instant; BOK is
+// still low then, the flops are held in reset, and that edge is not counted. (A PD pulse shorter than
+// the bias takes to drop BOK would put the release on that edge: the flops may count it or not, the
+// extra clock that the architecture allows for a metastable first edge.) Here the model's BOK is the
+// bench's BOK while EN has been high for BIAS_START_NS, and low otherwise, so the release always
+// follows EN's edge, as in the macro. BIAS_START_NS is shorter than the bench's shortest BOK delay
+// after PD (2 ns), and no CLK rise of its cases falls within it of a PD release, so the bench's own
+// count of edges holds. With the bench's BOK passed straight on, 26 cases that release with CLK and
+// BOK high counted the gated edge (READY at the fifth clock, 179 failed checks).
 `timescale 1ns / 1ps
 
 module model_dut (

@@ -48,8 +48,8 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
 | sndr, model_agreement | — | | | | open: model not built yet |
-| logic_bench, failed checks (0) | logic_bench | 0 of 36,408 | | | met (sequencer RTL in Icarus, no corner; `signoff sim`, 2026-12-26) |
-| logic_reset, unknown outputs after reset (0) | logic_bench | 0 | | | met (same run) |
+| logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner; `signoff sim`, 2026-12-26) |
+| logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met (same run) |
 | logic_setup_slack, worst of slow and fast (>= 0 ns) | logic_flow | 6249.17 ns (slow) | | | met (stock flow, 5% derate; `signoff sim`, 2026-12-26) |
 | logic_hold_slack, worst of slow and fast (>= 0 ns) | logic_flow | 0.1165 ns (fast) | | | met (same run) |
 | logic_violations (0) | logic_flow | 0 | | | met (same run) |
@@ -76,17 +76,25 @@ integ1's Ci array in the layout script (tests/faults/integ1_open_ci_unit.patch; 
 
 The sequencer's planted fault takes READY from the stage that also gives RSTB, so READY rises one clock
 early (tests/faults/seq_ready_early.patch). It is entered against logic_bench; applied to a copy, the
-bench counts 419 failed checks (`make test` and by hand, 2026-12-26). No CI run has planted it yet.
+bench counts 838 failed checks, 419 on the sequencer and 419 on the model (`make test` and by hand,
+2026-12-26). No CI run has planted it yet.
 
 ### Wake-up logic
 
 The sequencer (rtl/pewmod_seq.sv) is a six-flop shift register that PD and BOK clear asynchronously.
 READY rises at the sixth CLK edge after the later of PD falling and BOK rising: two synchroniser
 stages, three clocks of RST, then READY one clock after RST falls. The bench (benches/logic/seq_tb.sv)
-drives the sequencer through a wrapper with the ports CLK, PD, BOK, EN, RST, RSTB and READY. It keeps
-its own count of clock edges since the release, and 10 ps after every input or output event it checks
-READY and RST against that count, EN against PD and RST against RSTB. Each case also counts the edges
-from the release to READY. The 116 cases are:
+drives its device through a wrapper with the ports CLK, PD, BOK, EN, RST, RSTB and READY, and
+logic_bench runs it twice: on the sequencer alone (benches/logic/seq_dut.sv) and on the whole
+real-number model (benches/logic/model_dut.sv, model/pewmod.sv with the nominal parameter set and
++ideal, passed as the model's driver passes them). failures and unknown_outputs are the sums over both
+runs; sequencer_failures, model_failures and the like are each run's own. In the model the sequencer's
+clock is CLK gated by EN, as in the macro, and the bench's BOK takes the place of the model's bias: it
+reaches the model's sequencer only while EN has been high for 1 ns, as the bias reports BOK only after
+EN rises, so a release never falls on the gated clock edge that PD makes when it falls with CLK high.
+The bench keeps its own count of clock edges since the release, and 10 ps after every input or output
+event it checks READY and RST against that count, EN against PD and RST against RSTB. Each case also
+counts the edges from the release to READY. The 116 cases, run on each wrapper, are:
 
 | cases | what is varied |
 |---|---|
@@ -127,7 +135,7 @@ times; CPU time is ngspice's own where its log prints it.
 | comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 15.8 minutes of wall time at tt, 7.1 to 7.4 on a mismatch sample |
 | ota1_loop, ota2_loop | 8 plus AC | 25 to 60 s of wall time |
 | bias_start | none | seconds |
-| logic_bench (Icarus, 116 cases) | about 1,580 of the sequencer's clock | under a second |
+| logic_bench (Icarus, 116 cases on the sequencer, then on the model) | about 1,580 of the sequencer's clock, each | about a second |
 | logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 45 s of wall time (flow 44.6 s; `signoff sim`, 2026-12-26) |
 | the comparator fault (comp_ramp on five patched mismatch samples, four at once) | 480 each | 14 minutes of wall time |
 
@@ -152,9 +160,9 @@ with the project's own rule script:
 
     make layout rules
 
-Run the sequencer's self-checking bench and reset test in Icarus (log in build/logic/), and take the
-sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners (work folder
-build/flow/):
+Run the sequencer's self-checking bench and reset test in Icarus, on the sequencer and on the model
+(logs in build/logic/sequencer/ and build/logic/model/), and take the sequencer through the kit's
+stock OpenROAD flow, timed at the slow and fast corners (work folder build/flow/):
 
     make logic flow
 
@@ -212,7 +220,7 @@ ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in i
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | model/ | the real-number model of the modulator and its testbench, for Icarus |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
-| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench and its two DUT wrappers |
 | flow/ | the sequencer's configuration for the stock OpenROAD flow, its constraints, timing and check scripts |
 | pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |

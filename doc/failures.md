@@ -348,3 +348,25 @@ The first bench drove PD, BOK and CLK with blocking assignments, and its checker
 after a clock edge, the instant of the checker's look at that edge. The checker then read PD new and
 EN old, and counted 15 false "EN = not PD" failures. Every input is now driven by nonblocking assignment, so a
 check on that instant reads the old inputs and the old outputs together.
+
+## logic bench on the model: flops unknown through the supply ramp
+The first wrapper of the model forced the model's BOK in an always block, low unless the bench's BOK
+and a delayed EN were both high. While the supply ramps the bench's PD and BOK are unknown, and the
+else branch then forced BOK low, so the sequencer's release_n was already low when the bench set the
+flops' power-up state. The flops reset on release_n's falling edge, which never came, and they kept
+the state they were given: the four supply-ramp cases failed 25 checks and counted 18 unknown outputs
+(logic bench on the model, nominal parameter set with +ideal). Icarus also printed its 'sorry' for that
+force. The bench's expectation is the macro's, whose flops reset on the level. Fix: the
+wrapper forces the model's BOK once, at time zero, to a net that is the bench's BOK and EN delayed by
+1 ns, so an unknown BOK stays unknown and the reset has an edge when BOK or PD first reaches a level,
+as on the sequencer alone. The power-up state is forced through a net of the flops' whole width,
+which Icarus takes without its 'sorry'; logic_bench now fails on any 'sorry' from the compiler.
+
+## logic bench on the model: a release on the gated clock edge
+The model's sequencer runs on CLK gated by EN, so PD falling while CLK is high is a clock edge. With
+the bench's BOK passed straight to the model, the cases that release PD with CLK high and BOK already
+high (BOK high in power-down, the 50 ns PD pulses, a PD pulse while CLK stands high) put the release on
+that edge, and the flops counted it: READY at the fifth clock in 26 cases, 179 failed checks (trial
+wrapper, same run). In the macro BOK is low in power-down and rises only after the bias has started,
+so the edge falls while the flops are held. The wrapper now passes BOK on only while EN has been high
+for 1 ns, shorter than any BOK delay or release-to-edge time of the bench's cases.
