@@ -13,6 +13,14 @@ the run's models and cell netlists:
 Capacitances come from the simulated netlist and the kit's cap_cmim model at the corner.
 Writes params.json into SIGNOFF_DIR, prints every figure as `name = number`, and exits non-zero when a
 simulation fails or a figure is missing.
+
+A loop deck's run is assembled as signoff assembles a deck bench (run.sp): the run's header and cell
+netlist, the deck's own lines less its title and .end, then `.param vdd` and any corner parameter. Its
+figures are the deck's own; the noise block comes after the deck's .control block and changes none.
+Slew rates are magnitudes, one for the rising and one for the falling differential output. Noise
+figures and the comparator's sigma are .noise estimates. ktc1_v2 and ktc2_v2 (added keys) are the
+sampled thermal noise of each integrator referred to its input, differential, both phases: 4kT/Cs1 and
+4kT(Cs2 + Cd2)/Cs2^2.
 """
 
 import json
@@ -51,6 +59,15 @@ NOT_PARAMETERS = {"CORNER", "DIR", "HEADER", "NETLIST", "PROCESS", "SEED", "TEMP
 # the flicker part in the signal band
 WHITE_BAND_HZ = (20e3, 100e3)
 FLICKER_BAND_HZ = (10.0, 500.0)
+
+
+# the parameter set shared with the model; keys may be added, none renamed
+OTA_KEYS = ["gain_db", "ugf_hz", "pm_deg", "slew_pos_v_per_s", "slew_neg_v_per_s", "clip_v", "noise_v2_per_hz",
+            "flicker_corner_hz"]
+REQUIRED_KEYS = (["corner", "sample", "temp_c", "vdd", "source", "fclk_hz", "t_phi1_s", "t_phi2_s", "vref_v",
+                  "cs1_f", "ci1_f", "cs2_f", "ci2_f", "cd2_f", "a1", "c2", "d2"]
+                 + [f"{ota}_{key}" for ota in ("ota1", "ota2") for key in OTA_KEYS]
+                 + ["comp_sigma_v", "comp_offset_v", "ib1_a", "ib2_a", "t_bok_s"])
 
 
 class CharacterisationError(RuntimeError):
@@ -399,24 +416,26 @@ def noise_control(ota, devices):
 def fit_noise(frequency, psd, white_band=WHITE_BAND_HZ, flicker_band=FLICKER_BAND_HZ):
     """White level and flicker corner of an input-referred density S(f) = white (1 + corner / f).
 
-    The white level is the mean over white_band, the plateau below the loop's unity-gain frequency;
-    the flicker coefficient is the median of (S - white) f over flicker_band, the signal band.
+    white + flicker / f is fitted by least squares of the relative error over two bands: white_band, the
+    plateau below the loop's unity-gain frequency, and flicker_band, the signal band.
     Returns (white in V^2/Hz, corner in Hz).
     """
     frequency = np.asarray(frequency, float)
     psd = np.asarray(psd, float)
     if not np.all(np.isfinite(psd)) or np.any(psd <= 0):
         raise CharacterisationError("a noise density is not positive and finite")
-    chosen = {}
-    for name, (low, high) in (("white", white_band), ("flicker", flicker_band)):
-        chosen[name] = (frequency >= low) & (frequency <= high)
-        if chosen[name].sum() < 3:
-            raise CharacterisationError(f"only {chosen[name].sum()} noise points in {low:g} to {high:g} Hz")
-    white = float(np.mean(psd[chosen["white"]]))
-    flicker = float(np.median((psd[chosen["flicker"]] - white) * frequency[chosen["flicker"]]))
-    if flicker <= 0:
-        raise CharacterisationError("no flicker noise above the white level in the signal band")
-    return white, flicker / white
+    chosen = np.zeros(len(frequency), bool)
+    for low, high in (white_band, flicker_band):
+        inside = (frequency >= low) & (frequency <= high)
+        if inside.sum() < 3:
+            raise CharacterisationError(f"only {inside.sum()} noise points in {low:g} to {high:g} Hz")
+        chosen |= inside
+    f, s = frequency[chosen], psd[chosen]
+    matrix = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(s), rcond=None)
+    if white <= 0 or flicker <= 0:
+        raise CharacterisationError(f"noise fit without a white and a flicker part ({white:g}, {flicker:g})")
+    return float(white), float(flicker / white)
 
 
 # slew and phases
@@ -451,13 +470,14 @@ def step_slew(time, value, start, stop):
 
 
 def slews(time, value, period, clocks):
-    """Slew rates (positive, negative) of the transfers in the phi2 of each clock listed."""
+    """Slew rates of the rising and of the falling transfers in the phi2 of each clock listed, each the
+    slowest of its direction, as magnitudes (V/s)."""
     rates = [step_slew(time, value, (clock + 0.5) * period, (clock + 1) * period) for clock in clocks]
-    positive = [rate for rate in rates if rate > 0]
-    negative = [rate for rate in rates if rate < 0]
-    if not positive or not negative:
+    rising = [rate for rate in rates if rate > 0]
+    falling = [-rate for rate in rates if rate < 0]
+    if not rising or not falling:
         raise CharacterisationError(f"steps of one sign only: {rates}")
-    return min(positive), max(negative)
+    return min(rising), min(falling)
 
 
 def high_time(time, value, level, after):
@@ -576,7 +596,9 @@ def measure(folder, environ=None):
     params["bias_ib1_a"] = bias["bias_ib1_a"]
     params["bias_ib2_a"] = bias["bias_ib2_a"]
     params["cpu_s"] = dict(run.cpu)
-    params["figure_cells"] = FIGURE_CELLS
+    missing = [key for key in REQUIRED_KEYS if key not in params]
+    if missing:
+        raise CharacterisationError(f"figures missing: {', '.join(missing)}")
     return params
 
 
