@@ -107,6 +107,12 @@ with the project's own rule script:
 
     make layout rules
 
+Characterise the blocks at one corner for the model (pewmod/characterise.py: the two loop decks with a
+.noise run after each, a short slew transient of each integrator, the comparator's .noise sigma and
+offset, the bias start; params.json in the run folder, about 2.3 CPU-minutes at tt):
+
+    signoff sim signoff/pewmod.toml characterise --corner tt_1v20_27c --samples 0
+
 Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
 outside CI (logs in build/crossings/):
 
@@ -139,8 +145,8 @@ scipy, pytest and the klayout module (the layout rule script and picture).
 | spice/ | the hand-written top level, pewmod.spice |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
-| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; characterise/, the characterisation's own short decks |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, characterisation |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
 | doc/ | design review, review record, design failures, the layout picture |

@@ -333,3 +333,11 @@ but the ten-pass run at ff_1v32_70c, which had finished before, stopped with 'ti
 1.16 ms (node en), and the one at ss_1v08_0c at 3.21 ms (node clk) instead of 1.90 ms: the searches'
 extra clocks moved the stops of the kit model's divergent Newton steps (above), about one in a thousand
 clocks in these runs. The comparator rows at ss and ff stay open.
+
+## characterise: OTA noise referred through the injection's gain read 27 times low
+The first .noise referral divided the OTA devices' output noise by |A/(1 + T)|^2, with A the output over
+the summing nodes under ota1_loop's voltage injection. That injection holds the feedback plates near
+zero, so the OTA drives only its own output node and A read 184 at 100 kHz where the loaded OTA has
+about 7: the white noise came out at 3.3 nV/rtHz against about 89 (tt_1v20_27c). The referral now uses
+the feedback factor beta (summing nodes over feedback plates) and the Tian loop gain, |beta (1 + T)/T|^2,
+which needs no open-loop gain.
