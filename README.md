@@ -166,6 +166,12 @@ stock OpenROAD flow, timed at the slow and fast corners (work folder build/flow/
 
     make logic flow
 
+Characterise the blocks at one corner for the model (pewmod/characterise.py: the two loop decks with a
+.noise run after each, a short slew transient of each integrator, the comparator's .noise sigma and
+offset, the bias start; params.json in the run folder, about 2.3 CPU-minutes at tt):
+
+    signoff sim signoff/pewmod.toml characterise --corner tt_1v20_27c --samples 0
+
 Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
 outside CI (logs in build/crossings/):
 
@@ -220,9 +226,9 @@ ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in i
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | model/ | the real-number model of the modulator and its testbench, for Icarus |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
-| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench and its two DUT wrappers |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench and its two DUT wrappers; characterise/, the characterisation's own short decks |
 | flow/ | the sequencer's configuration for the stock OpenROAD flow, its constraints, timing and check scripts |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
 | doc/ | design review, review record, design failures, the layout picture |

@@ -370,3 +370,11 @@ that edge, and the flops counted it: READY at the fifth clock in 26 cases, 179 f
 wrapper, same run). In the macro BOK is low in power-down and rises only after the bias has started,
 so the edge falls while the flops are held. The wrapper now passes BOK on only while EN has been high
 for 1 ns, shorter than any BOK delay or release-to-edge time of the bench's cases.
+
+## characterise: OTA noise referred through the injection's gain read 27 times low
+The first .noise referral divided the OTA devices' output noise by |A/(1 + T)|^2, with A the output over
+the summing nodes under ota1_loop's voltage injection. That injection holds the feedback plates near
+zero, so the OTA drives only its own output node and A read 184 at 100 kHz where the loaded OTA has
+about 7: the white noise came out at 3.3 nV/rtHz against about 89 (tt_1v20_27c). The referral now uses
+the feedback factor beta (summing nodes over feedback plates) and the Tian loop gain, |beta (1 + T)/T|^2,
+which needs no open-loop gain.
