@@ -7,6 +7,7 @@ against the triangular-weighted input sampled at the same edges, and agree_pct_f
 on transistors against the model's.
 """
 
+import json
 import os
 import re
 import subprocess
@@ -81,6 +82,7 @@ def finish(folder, running):
 def model_half(folder):
     """The model's weighted means at both levels, its parameters from the run's own cells."""
     params = model.check_params(characterise.measure(folder))
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     simulator = model.Model(folder / "model")
     means = {name: model.agreement_figure(simulator, params, level, MODEL_SEED) for name, level in LEVELS.items()}
     return params, means
@@ -109,7 +111,7 @@ def main():
         raise
     finish(folder, running)
 
-    print(model.sources_line(params))
+    print("\n".join(characterise.report(params)))
     for name in LEVELS:
         transistor, applied = figure(folder, name, vdd)
         error = 100.0 * abs(transistor - applied)

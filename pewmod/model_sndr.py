@@ -5,6 +5,7 @@ parameter file instead.
 """
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -42,6 +43,8 @@ def main(argv=None):
         folder = arguments.folder or Path(os.environ["SIGNOFF_DIR"])
         from pewmod import characterise
         params = model.check_params(characterise.measure(folder))
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        print("\n".join(characterise.report(params)))
 
     result, run, seconds = measure(params, folder)
     print(model.sources_line(params))

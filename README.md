@@ -166,11 +166,12 @@ stock OpenROAD flow, timed at the slow and fast corners (work folder build/flow/
 
     make logic flow
 
-Characterise the blocks at one corner for the model (pewmod/characterise.py: the two loop decks with a
-.noise run after each, a short slew transient of each integrator, the comparator's .noise sigma and
-offset, the bias start; params.json in the run folder, about 2.3 CPU-minutes at tt):
+Characterise the blocks at one corner and run the model's SNDR on that parameter set (model_sndr;
+pewmod/characterise.py runs the two loop decks with a .noise run after each, a short slew transient of
+each integrator, the comparator's .noise sigma and offset and the bias start, and writes params.json into
+the run folder, about 2.3 CPU-minutes at tt):
 
-    signoff sim signoff/pewmod.toml characterise --corner tt_1v20_27c --samples 0
+    signoff sim signoff/pewmod.toml model_sndr --corner tt_1v20_27c --samples 0
 
 Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
 outside CI (logs in build/crossings/):
