@@ -100,8 +100,9 @@ crossings: all
 	  grep -E '^row |^Not a sign-off' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
 
-# The model's datasheet curves, from the hand-typed nominal parameter set for now
-MODEL_PARAMS ?= tests/cases/model_params_nominal.json
+# The model's datasheet curves, on the parameter set that a model_sndr run characterised at the worst
+# corner (RUNS as for figures)
+MODEL_PARAMS ?= $(RUNS)/model_sndr/ff_1v32_70c/params.json
 
 model-sweep:
 	$(PYTHON) -m pewmod.model_plots sweep --params $(MODEL_PARAMS) --out doc/model_sweep.png

@@ -40,7 +40,7 @@ def plot_sweep(params, folder, output):
     axes.axhline(72, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 500 Hz (dB)")
-    axes.set_title(f"Model, {params['corner']}, 2^16 decisions", fontsize=9)
+    axes.set_title(f"Model on the parameters characterised at {params['corner']}, 2^16 decisions", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -59,8 +59,8 @@ def plot_spectrum(params, folder, output):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-140, 10)
-    axes.set_title(f"Model, {params['corner']}, -3 dBFS at {result.signal_hz:.1f} Hz, "
-                   f"SNDR {result.sndr_db:.1f} dB", fontsize=9)
+    axes.set_title(f"Model on the parameters characterised at {params['corner']}\n"
+                   f"-3 dBFS at {result.signal_hz:.1f} Hz, SNDR {result.sndr_db:.1f} dB", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
