@@ -47,7 +47,9 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.206 +- 0.023 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
-| sndr, model_agreement | — | | | | open: model not built yet |
+| sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | met (`signoff sim`, 2026-12-26) |
+| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.048 / 0.048 %FS | open: the tt and ss transistor cases stop (`signoff sim` at ff, 2026-12-26) |
+| sndr_stretch (>= 80 dB; stretch) | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | missed at ff by 0.2 dB (stretch) |
 | logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner; `signoff sim`, 2026-12-26) |
 | logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met (same run) |
 | logic_setup_slack, worst of slow and fast (>= 0 ns) | logic_flow | 6249.17 ns (slow) | | | met (stock flow, 5% derate; `signoff sim`, 2026-12-26) |

@@ -58,7 +58,7 @@ that ngspice ended with 'timestep too small' (see the design failures); such a r
 |---|---|---|---|---|---|---|
 | SNDR, -3 dBFS, 119 Hz, 500 Hz band | >= 72 dB | model | 81.0 dB | 81.3 dB | 79.8 dB | met |
 | DC error at +-0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.113 / 0.116 %FS | open at tt and ss |
-| agreement with the model at +-0.4 FS | <= 2 %FS | transistors and model | stopped | stopped | see the review record | open at tt and ss |
+| agreement with the model at +-0.4 FS | <= 2 %FS | transistors and model | stopped | stopped | 0.048 / 0.048 %FS | open at tt and ss |
 | track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.110 %FS | | | met (tt only) |
 | supply power while converting | <= 8 uW (tt) | transistors | 3.92 uW | 2.47 uW | 6.64 uW | met |
 | power-down current, CLK running | <= 100 nA (ff) | transistors | 4.68 nA | 0.78 nA | 112.0 nA | missed at ff |

@@ -378,3 +378,18 @@ zero, so the OTA drives only its own output node and A read 184 at 100 kHz where
 about 7: the white noise came out at 3.3 nV/rtHz against about 89 (tt_1v20_27c). The referral now uses
 the feedback factor beta (summing nodes over feedback plates) and the Tian loop gain, |beta (1 + T)/T|^2,
 which needs no open-loop gain.
+
+## The model-moving fault: a halved or starved OTA1 current did not move the SNDR
+The first candidates for the planted fault that must move a model figure were slips in the bias cell's
+IB1 mirror (MPO1), on patched copies with model_sndr at the three corners (2026-12-26). Half the width
+(IB1 108 nA at tt, 150 nA at ff) gave 80.79 and 79.79 dB against 81.03 and 79.83 dB; a tenth of the
+width (IB1 45 nA at ff, slew 0.093 V/us, unity-gain frequency 188 kHz) gave 81.20 dB at ff, and at tt
+ota1_loop's held operating point then stayed 96 mV off the switched one, so the characterisation
+stopped. A quarter of Cs2 (one unit) gave 75.1 to 75.2 dB. The first integrator settles and slews with
+room to spare and the second integrator's errors are shaped, so none of these is caught by the 72 dB
+row, and a fault caught only by a stopped run proves nothing. The fault kept (integ2_cs2_eight_units)
+doubles Cs2, so c2 = 1, v2 clips at the OTA's range and the model reads 53.97 dB at tt and 53.81 dB at ff.
+On the copies with half the IB1 width, one Cs2 unit and eight Cs2 units the characterisation's
+ota1_loop run at ss_1v08_0c ended in ngspice ('Transient op failed, timestep too small'), where the
+unpatched netlist runs through, and the tenth-width copy gave no value at ss either: the same
+sensitivity of the kit model's Newton steps to any netlist change as in the whole-circuit stops.

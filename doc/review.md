@@ -7,8 +7,8 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| R1: first integrator swing exceeds the OTA range | mod_sine prints the settled v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range | at -3 dBFS at tt v1 peaks at 181 mV and v2 at 118 mV differential (held values), against an output range of 576 mV at tt and 496 mV at ss_1v08_0c. The -3 dBFS record at ss stops in ngspice at 33.2 us (open, mod-sine-ss); the model's ideal-loop peaks are not run yet (no model) | mod_sine tt_1v20_27c and ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; mod_sine ss_1v08_0c, `signoff sim` of 2026-12-25 |
-| R2: power-down budget misses clock current, hot leakage and fill | wake prints ipd_na with a current for each block, CLK running, averaged over two whole clocks | 4.68 nA at tt, 0.78 nA at ss and 112.0 nA at ff_1v32_70c (sequencer 86.0 nA, clkgen 8.5 nA, integ1 7.5, comp 5.4, integ2 3.1, bias 1.4), over the 100 nA limit at ff and open (D3). CLK reaches the sequencer through an AND gate with EN, so its flops are not clocked in power-down. No fill is used (the flow comes with the logic) | wake at three corners, CI run of 2026-12-25 |
+| R1: first integrator swing exceeds the OTA range | mod_sine prints the settled v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range; the model clips at the characterised range and model_sndr prints its v1 and v2 peaks | at -3 dBFS at tt v1 peaks at 181 mV and v2 at 118 mV differential on transistors (held values), against an output range of 576 mV at tt and 496 mV at ss_1v08_0c. On the model over 2^16 decisions the ideal loop peaks at 0.39 and 0.37 of full scale (model tests), and the characterised model at 230 and 208 mV at tt, 233 and 218 mV at ss and 241 and 246 mV at ff, with clip levels of 576, 496 and 619 mV. The -3 dBFS transistor record at ss stops in ngspice at 33.2 us (open, mod-sine-ss) | mod_sine tt_1v20_27c and ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; mod_sine ss_1v08_0c, `signoff sim` of 2026-12-25; model_sndr at three corners, `signoff sim` of 2026-12-26 |
+| R2: power-down budget misses clock current, hot leakage and fill | wake prints ipd_na with a current for each block, CLK running, averaged over two whole clocks | 4.68 nA at tt, 0.78 nA at ss and 112.0 nA at ff_1v32_70c (sequencer 86.0 nA, clkgen 8.5 nA, integ1 7.5, comp 5.4, integ2 3.1, bias 1.4), over the 100 nA limit at ff and open (D3). CLK reaches the sequencer through an AND gate with EN, so its flops are not clocked in power-down. The sequencer's stock flow places fill cells sg13g2_fill_1 and sg13g2_fill_2 only, no decap cells (flow/config.mk; logic_flow, `signoff sim` of 2026-12-26) | wake at three corners, CI run of 2026-12-25 |
 | R3: SR latch and BS undefined in power-down; bistable .noise point | wake prints bs_pd_mv and the comparator's power-down current; comp_ramp prints the .noise sigma with its bandwidth | BS stays at 0.06 uV in power-down at tt, the comparator draws 0.19 nA; sigma_est 0.185 mV over 207 MHz (t_int 2.42 ns) at tt and 0.253 mV over 407 MHz (1.23 ns) at ff; at ss the .noise point converges only by ngspice's transient fallback and the run stops later in its ramp | wake and comp_ramp, CI run of 2026-12-25 |
 | R4: loop benches have no true operating point | ota1_loop and ota2_loop tie SUMP, SUMN and CMC through 1 GOhm to the switched transient's values, print both operating points, redo a held point that is more than 10 mV off with clkgen's held latch started, and stop if it stays off | the held points agree with the transient at every sign-off corner without the restart; at the crossing ss_1v32_0c the restart mended a false point (outputs at VDD, CMC at -0.85 V; design failures). The transient's own start and the output-range sweep's first point still come from ngspice's fallback at some corners (signoff notes it) | ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; `make crossings`, 2026-12-25 |
 | R5: no reset for seq at power-up | wake's second case ramps VDD over 20 us with PD low | READY stays below 25 mV (tt), 36 mV (ss) and 37 mV (ff) until it rises 56.6 us (tt), 64.5 us (ss) and 48.8 us (ff) into the ramp, after BOK and the counted clocks | wake at three corners, CI run of 2026-12-25 |
