@@ -33,8 +33,26 @@ in every run, the stopped one included, and 10 at ss_1v32_0c, where BOK comes 13
 | ss_1v08_0c_bcs | stopped | stopped | stopped | stopped | stopped | ngspice stopped at 103.5 us, after READY, 'timestep too small', node vcm |
 | ff_1v32_70c_wcs | 5.63 | 112.0 | 63.50 | 0.000 | 1.41 | power-down current over 100 nA, as at ff_1v32_70c |
 
+comp_ramp at the crossings, each run alone in a copy of the project with `signoff sim
+benches/crossings.toml comp_ramp --corner NAME --samples 0` (six side by side, 2026-12-26, commit a8a3329);
+ten passes of 100 decisions a ramp after the three offset searches, as at the sign-off corners. The limits
+are the specification's (sigma at most 2 mV in each direction, shift at most 1 mV); each figure carries
+its standard error from the pass-to-pass spread, and the sigma injected is the run's own .noise estimate.
+
+| crossing | sigma injected mV (t_int ns) | sigma rise mV | sigma fall mV | shift mV (signed) | result |
+|---|---|---|---|---|---|
+| ss_1v32_0c | | stopped | stopped | stopped | ngspice stopped at 11.72 us, 'timestep too small', node xclk.n0 |
+| ss_1v08_70c | | stopped | stopped | stopped | ngspice stopped at 11.77 us, 'timestep too small', node clk |
+| ff_1v08_70c | 0.233 (1.94) | 0.272 +- 0.023 | 0.195 +- 0.020 | 0.051 +- 0.034 (-0.051) | met |
+| ff_1v32_0c | 0.192 (1.29) | 0.194 +- 0.018 | 0.187 +- 0.016 | 0.024 +- 0.031 (-0.024) | met |
+| ss_1v08_0c_bcs | 0.141 (6.02) | 0.167 +- 0.015 | 0.119 +- 0.012 | 0.033 +- 0.021 (-0.033) | met |
+| ff_1v32_70c_wcs | 0.241 (1.40) | 0.243 +- 0.023 | 0.235 +- 0.020 | 0.033 +- 0.039 (-0.033) | met |
+
+The two slow-device runs at the supply's other end stopped in the first of the offset searches, the
+same kit-model stop as at ss_1v08_0c (design failures), so the comparator is not judged there.
+
 Failures on the way: before the held-latch start, ota2_loop at ss_1v32_0c read its AC figures at a
 false operating point (outputs at VDD, CMC at -0.85 V), and an earlier run of ota1_loop at
 ss_1v08_0c_bcs gave no common-mode unity crossing (design failures, "Loop benches: railed held operating
-point"). Not run at the crossings yet: comp_ramp, the comparator's bench (open in signoff/pending, row
+point"). comp_ramp at ss_1v32_0c and ss_1v08_70c stopped in ngspice (above; open in signoff/pending, row
 crossings).
