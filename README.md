@@ -7,7 +7,8 @@ power-down input and a READY output that marks the end of a counted wake-up.
 
 The loop is a Boser-Wooley structure with two delaying integrators and distributed feedback (a1 = 1/8,
 c2 = 1/2, d2 = 1/8), a StrongARM comparator with an SR latch, and a beta-multiplier bias. Full scale is
-the 0.6 V differential reference.
+the 0.6 V differential reference. The datasheet (doc/datasheet.md) gives the pins, the operating
+conditions, the results at each corner, the wake-up sequence and the model's use.
 
 ```
  INP,INN ──►[integ1: Cs1/Ci1, OTA1]──v1──►[integ2: Cs2/Ci2, Cd2, OTA2]──v2──►[comp: StrongARM + SR]──y──► BS
@@ -196,16 +197,21 @@ loop's difference equations phase by phase, with each integrator's finite gain, 
 then a single pole at the loop's unity-gain frequency), clipping at the OTA's output range, kT/C noise
 and OTA noise (white over the loop's noise bandwidth plus 1/f from a bank of one first-order filter a
 decade), the comparator's offset and noise, and the bias start-up delay. Its parameters are one JSON
-object per corner (tests/cases/model_params_nominal.json is a hand-typed nominal set). With `+ideal` it
-is the ideal loop, bit for bit equal to the difference equations.
+object per corner, which pewmod/characterise.py measures from the transistors at the run's corner and
+mismatch sample (the two loop decks with a .noise run after each, a short slew transient of each
+integrator, the comparator's .noise estimate and offset search, the bias start, and the capacitor values
+read from the netlist that is simulated, integ1's from its extraction); model_sndr and agree run it first
+and leave it in their run folders as params.json. tests/cases/model_params_nominal.json is a hand-typed
+nominal set for the tests. With `+ideal` the model is the ideal loop, bit for bit equal to the difference
+equations.
 
-    python3 -m pewmod.model_sndr --params tests/cases/model_params_nominal.json
+    python3 -m pewmod.model_sndr --params build/signoff/pewmod/spec/model_sndr/ff_1v32_70c/params.json
     make model-sweep model-spectrum
 
 The first prints the SNDR of a -3 dBFS, 119.1 Hz sine over 2^16 decisions after READY; the make
-targets draw doc/model_sweep.png (SNDR against amplitude, -80 to 0 dBFS) and doc/model_spectrum.png.
-With the nominal set the model gives 79.49 dB (seed 1; 79.67 and 79.91 dB with seeds 2 and 3) and the
-ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in ideal mode).
+targets draw doc/model_sweep.png (SNDR against amplitude, -80 to 0 dBFS) and doc/model_spectrum.png
+from the parameter set characterised at ff_1v32_70c. The ideal loop gives 82.98 dB (model tests). A run
+of 2^16 decisions takes 6 to 9 s of one core, and the characterisation before it 2.3 to 2.8 minutes.
 
 ## Ports
 
@@ -234,4 +240,4 @@ ideal loop 82.98 dB. A run of 2^16 decisions takes 6.2 s of one core (1.0 s in i
 | pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
-| doc/ | design review, review record, design failures, the layout picture |
+| doc/ | datasheet, design review, review record, design failures, crossings record, the plots |

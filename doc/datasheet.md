@@ -77,7 +77,10 @@ Stretch rows: the model's SNDR reaches 80 dB at tt and ss (81.0 and 81.3 dB) and
 0.2 dB (79.8 dB); the power-down current at tt is 4.68 nA against the 10 nA stretch row.
 
 On five mismatch samples at tt the DC error stays within 0.445 %FS and the comparator's sigma within
-0.145 to 0.214 mV with a shift of at most 0.062 mV (CI run of 2026-12-25).
+0.145 to 0.214 mV with a shift of at most 0.062 mV (CI run of 2026-12-25). The model's SNDR on the same
+five samples' parameters is 79.45 to 81.00 dB (`signoff sim` of model_sndr, 2026-12-26), although the
+first integrator's loop unity-gain frequency spreads from 245 to 871 kHz over them (572 kHz without
+mismatch): the OTA bias legs copy IB through 0.3 by 0.13 um devices, whose mismatch sets the OTA current.
 
 integ1, the first integrator with its OTA, CMFB, common-centroid capacitor array and switches, occupies
 107,490 um2 as drawn.
@@ -88,9 +91,9 @@ integ1, the first integrator with its OTA, CMFB, common-centroid capacitor array
 
 The model's in-band SNDR against the input amplitude peaks near -5 dBFS at 80 dB; the ideal loop
 (infinite gain, no noise) reaches 83 dB at -3 dBFS, so thermal and flicker noise take about 2 to 3 dB.
-Turning the effects off one at a time at tt on a hand-typed nominal set (model tests) shows that the OTAs'
-noise costs most, then kT/C of the sampling capacitors; the comparator's noise is shaped and costs a few
-tenths of a dB. Above -3 dBFS the first integrator's output approaches the OTA's range and the loop
+Runs of the model on a hand-typed nominal set with one effect turned off at a time (2026-12-26) show
+that the OTAs' noise costs most (79.5 dB with it, 83.1 dB without), then kT/C of the sampling capacitors
+(80.8 dB without); the comparator's noise is shaped and costs 0.2 dB. Above -3 dBFS the first integrator's output approaches the OTA's range and the loop
 overloads near full scale (48 dB at 0 dBFS).
 
 ![SNDR against amplitude](model_sweep.png)
