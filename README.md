@@ -25,8 +25,10 @@ integ1 is simulated from its drawn layout, extracted with capacitance only (`sig
 signoff/integ1.toml`: no DRC violation, LVS match with 91 devices and 27 ports, 4308 fF of wiring,
 area 107,490 um2); the other cells are their schematics (leaf netlists from xschem, estimated wire
 loads). Every node carries 3 fF and 1 TOhm to ground (design failures). The figures come from the
-CI run on a clean clone of 2026-12-25 (`.ci/run`, logs under build/signoff/pewmod/spec/BENCH/CORNER/)
-unless the row names another run. "open" means the row stands in signoff/pending with its reason;
+CI run on a clean clone of 2026-12-26 (commit a2cd2ca, `.ci/run`, logs under
+build/signoff/pewmod/spec/BENCH/CORNER/; every transistor figure equals that of the CI run of 2026-12-25)
+unless the row names another run. The model's figures are on parameters characterised from the
+transistors at the same corner and mismatch sample. "open" means the row stands in signoff/pending with its reason;
 "stopped" means ngspice stopped that run with 'timestep too small' (design failures).
 
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
@@ -48,8 +50,9 @@ unless the row names another run. "open" means the row stands in signoff/pending
 | comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.206 +- 0.023 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
 | comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
-| sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | met (`signoff sim`, 2026-12-26) |
-| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.048 / 0.048 %FS | open: the tt and ss transistor cases stop (`signoff sim` at ff, 2026-12-26) |
+| sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | met |
+| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.048 / 0.048 %FS | open: the tt and ss transistor cases stop |
+| model_agreement_mismatch, five samples at tt (<= 2 %FS) | agree | 0.000 to 0.337 %FS (worst sample 2) | | | met |
 | sndr_stretch (>= 80 dB; stretch) | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | missed at ff by 0.2 dB (stretch) |
 | logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner; `signoff sim`, 2026-12-26) |
 | logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met (same run) |
@@ -70,17 +73,17 @@ after a 0 and after a 1 agree within one search step (15 uV). At -3 dBFS on tran
 benches and bias start-up met everywhere; wake met at four, stopped at one, and repeats the ff
 power-down miss at the sixth).
 
-Planted faults, each entered in its configuration and caught in the CI run: the bias start-up current
+Planted faults, each entered in its configuration, in the CI run of 2026-12-26: the bias start-up current
 steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at ss, caught by
 bias_startup); the comparator's output precharge gates on VDD (tests/faults/comp_no_reset.patch; shift
-64.2 to 71.9 mV on the five mismatch samples, caught by comp_shift_mismatch); and an open unit of
-integ1's Ci array in the layout script (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS:
-9 cap_cmim against 8).
-
-The sequencer's planted fault takes READY from the stage that also gives RSTB, so READY rises one clock
-early (tests/faults/seq_ready_early.patch). It is entered against logic_bench; applied to a copy, the
-bench counts 838 failed checks, 419 on the sequencer and 419 on the model (`make test` and by hand,
-2026-12-26). No CI run has planted it yet.
+64.2 to 71.9 mV on the five mismatch samples, caught by comp_shift_mismatch); an open unit of integ1's Ci
+array in the layout script (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim
+against 8); the sequencer's READY taken one stage early (tests/faults/seq_ready_early.patch; 838 failed
+checks, 419 on the sequencer and 419 on the model, caught by logic_bench); and Cs2 placed as eight units
+where four belong, so that c2 = 1 (tests/faults/integ2_cs2_eight_units.patch), the fault that moves a
+model figure: the model reads 53.97 dB at tt and 53.81 dB at ff against the 72 dB limit, but on the
+patched copy the characterisation's ota1_loop run at ss stops in ngspice, so sign-off sees sndr as not
+measured rather than failed and does not count the fault as caught (open, with its reason).
 
 ### Wake-up logic
 
@@ -125,28 +128,31 @@ clock-tree leaves (0.1165 ns at the fast corner).
 
 ### Simulation time
 
-Time of each run in the CI run on a clean clone of 2026-12-25 (commit 71ad83d; one thread per ngspice
-run, up to eight runs at once on 8 cores, and agree's two cases side by side, so that agree's sixteen
-ngspice runs shared the cores during its first half hour). Wall time is from the run folders' file
-times; CPU time is ngspice's own where its log prints it.
+Time of each run in the CI run on a clean clone of 2026-12-26 (commit a2cd2ca; one thread per ngspice
+run, up to eight runs at once on 8 cores; agree runs its two cases and the characterisation side by
+side, so that agree's runs shared the cores during their first half hour). Wall time is from the run
+folders' file times; CPU time is ngspice's own or the characterisation's where the log prints it.
 
 | bench | clocks simulated | time per run |
 |---|---|---|
-| mod_sine (tt only) | about 180 | 19.8 CPU-minutes (6.6 s a clock) |
-| agree (two cases side by side, per corner and sample) | about 150 each | 32 to 33 minutes of wall time at half a core each (the tt run stopped after 12) |
-| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 5.9 (ss), 7.9 (ff) and 11.0 (tt) CPU-minutes |
-| comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 15.8 minutes of wall time at tt, 7.1 to 7.4 on a mismatch sample |
-| ota1_loop, ota2_loop | 8 plus AC | 25 to 60 s of wall time |
+| model_sndr (characterisation, then the model) | 2^16 of the model's | 5.0 to 6.0 minutes of wall time at the start, when agree's runs share the cores (2.1 to 2.6 CPU-minutes of characterisation, 12 to 15 s of the model) |
+| agree (two cases and the characterisation side by side, per corner and sample) | about 150 each | 34 to 37 minutes of wall time (the tt run stopped after 14) |
+| mod_sine (tt only) | about 180 | 19.8 minutes |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 10.0 (ss), 11.2 (ff) and 16.5 (tt) minutes of wall time |
+| comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 17.1 minutes of wall time at tt, 7.5 to 7.8 on a mismatch sample |
+| ota1_loop, ota2_loop | 8 plus AC | 26 to 85 s of wall time |
 | bias_start | none | seconds |
 | logic_bench (Icarus, 116 cases on the sequencer, then on the model) | about 1,580 of the sequencer's clock, each | about a second |
-| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 45 s of wall time (flow 44.6 s; `signoff sim`, 2026-12-26) |
-| the comparator fault (comp_ramp on five patched mismatch samples, four at once) | 480 each | 14 minutes of wall time |
+| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 43 s of wall time |
+| the comparator fault (comp_ramp on five patched mismatch samples, two at once) | 480 each | 21 minutes of wall time |
+| the model-moving fault (model_sndr on a patched copy, three corners) | 2^16 of the model's | 4 minutes of wall time |
 
-The whole `.ci/run` took 75.2 minutes of wall time (the pewmod sign-off 73.8 of them: its benches 59.8,
-the planted faults 14.0), over the 75-minute aim by 9 s; mod_sine, which starts only when agree and wake
-have freed their cores, sets the end of the benches. A second CI run on a clean clone the same evening,
-with the two configurations side by side (commit 41a3453), took 77.4 minutes (pewmod's benches 63.2,
-its faults 13.8), so that form was reverted.
+The whole `.ci/run` took 87.5 minutes of wall time (the pewmod sign-off: its benches 64.6, the planted
+faults 21.4), over the 75-minute aim (open, ci-speed). With four planted faults the comparator fault's
+five samples ran two at a time (run folders' times), against four at a time with two faults; mod_sine,
+which starts only when agree, wake and comp_ramp have taken their slots, still sets the end of the
+benches. The CI runs of 2026-12-25 without the model's benches and with two faults took 75.2 and 77.4
+minutes.
 
 ## Using it
 

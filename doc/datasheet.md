@@ -50,8 +50,8 @@ best-case resistors and capacitors).
 Each figure names its source: "model" is the real-number model on the parameters characterised from the
 transistors at that corner, "transistors" the whole circuit in ngspice with integ1 from its drawn and
 extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads.
-The runs are the CI run on a clean clone of 2026-12-25 (transistor rows) and `signoff sim` runs of
-2026-12-26 (model_sndr at the three corners, agree at ff, the logic bench and flow). "stopped" marks a run
+The runs are the CI run on a clean clone of 2026-12-26 (commit a2cd2ca), whose transistor figures equal
+those of the CI run of 2026-12-25. "stopped" marks a run
 that ngspice ended with 'timestep too small' (see the design failures); such a row is open.
 
 | parameter | limit | source | tt | ss | ff | status |
@@ -60,6 +60,7 @@ that ngspice ended with 'timestep too small' (see the design failures); such a r
 | DC error at +-0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.113 / 0.116 %FS | open at tt and ss |
 | agreement with the model at +-0.4 FS | <= 2 %FS | transistors and model | stopped | stopped | 0.048 / 0.048 %FS | open at tt and ss |
 | track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.110 %FS | | | met (tt only) |
+| agreement with the model, five mismatch samples at tt | <= 2 %FS | transistors and model | 0.000 to 0.337 %FS | | | met |
 | supply power while converting | <= 8 uW (tt) | transistors | 3.92 uW | 2.47 uW | 6.64 uW | met |
 | power-down current, CLK running | <= 100 nA (ff) | transistors | 4.68 nA | 0.78 nA | 112.0 nA | missed at ff |
 | wake-up, measured / worst clock phase | <= 100 us | transistors | 52.3 / 63.4 us | 52.3 / 66.8 us | 52.3 / 60.9 us | met |
@@ -77,8 +78,9 @@ Stretch rows: the model's SNDR reaches 80 dB at tt and ss (81.0 and 81.3 dB) and
 0.2 dB (79.8 dB); the power-down current at tt is 4.68 nA against the 10 nA stretch row.
 
 On five mismatch samples at tt the DC error stays within 0.445 %FS and the comparator's sigma within
-0.145 to 0.214 mV with a shift of at most 0.062 mV (CI run of 2026-12-25). The model's SNDR on the same
-five samples' parameters is 79.45 to 81.00 dB (`signoff sim` of model_sndr, 2026-12-26), although the
+0.145 to 0.214 mV with a shift of at most 0.062 mV, and the transistors agree with the model within
+0.337 %FS (same CI run). The model's SNDR on the same five samples' parameters is 79.45 to 81.00 dB
+(`signoff sim` of model_sndr, 2026-12-26), although the
 first integrator's loop unity-gain frequency spreads from 245 to 871 kHz over them (572 kHz without
 mismatch): the OTA bias legs copy IB through 0.3 by 0.13 um devices, whose mismatch sets the OTA current.
 
