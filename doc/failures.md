@@ -392,4 +392,7 @@ doubles Cs2, so c2 = 1, v2 clips at the OTA's range and the model reads 53.97 dB
 On the copies with half the IB1 width, one Cs2 unit and eight Cs2 units the characterisation's
 ota1_loop run at ss_1v08_0c ended in ngspice ('Transient op failed, timestep too small'), where the
 unpatched netlist runs through, and the tenth-width copy gave no value at ss either: the same
-sensitivity of the kit model's Newton steps to any netlist change as in the whole-circuit stops.
+sensitivity of the kit model's Newton steps to any netlist change as in the whole-circuit stops. In the
+CI run of 2026-12-26 the kept fault read 53.97 and 53.81 dB at tt and ff again, but sign-off counts a
+fault as caught only when an item goes from pass to fail, and sndr with a run that gave no value at ss
+is an error, not a fail: the fault stands open in the list of open items until its ss run finishes.
