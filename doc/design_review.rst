@@ -22,7 +22,8 @@ record").
        range, and the ideal loop falls to 44 dB.
      - Binding (SNDR)
      - a1 = 1/8, c2 = 1/2, d2 = 1/8 with a separate DAC capacitor in the second integrator.
-     - wake and mod_sine print the v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range.
+     - wake and mod_sine print the v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range;
+       the model clips at the characterised range and model_sndr prints its v1 and v2 peaks.
    * - R2
      - The power-down budget left out the clock current of reset flops, hot leakage and decap fill.
      - Binding (power-down current)
