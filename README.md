@@ -182,6 +182,12 @@ the run folder, about 2.3 CPU-minutes at tt):
 
     signoff sim signoff/pewmod.toml model_sndr --corner tt_1v20_27c --samples 0
 
+Draw the datasheet's plots from the records of a sign-off run (RUNS defaults to
+build/signoff/pewmod/spec): the wake-up on transistors and the comparator ramp record, then the model's
+SNDR sweep and spectrum on the parameter set characterised at ff_1v32_70c:
+
+    make figures model-sweep model-spectrum
+
 Run each block's shortest bench at the crossings of the supply, temperature and passive corners,
 outside CI (logs in build/crossings/):
 
