@@ -28,8 +28,8 @@ StrongARM comparator with an SR latch, and a beta-multiplier with an rppd resist
 | BS | output | bitstream, 1 for a positive decision; valid while READY is high; low in power-down |
 | READY | output | low in power-down and during the wake-up |
 
-Every characterisation run drives CLK, PD, the input, the reference and VCM through 1 kOhm, with 2 ns
-edges on CLK and PD, and loads BS and READY with 20 fF.
+The whole-circuit runs drive CLK, PD, the input, the reference and VCM through 1 kOhm, with 2 ns edges
+on CLK and PD, and load BS and READY with 20 fF.
 
 ## Operating conditions
 
