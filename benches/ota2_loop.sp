@@ -47,9 +47,9 @@ Xclk vdd 0 clk en y p1 p1b p1d p1db p2 p2b dp dpb dn dnb ck clkgen
 * fail on it. ngspice then falls back to a transient of 10 us from the zero state and reports its end as
 * the operating point, where the 1 GOhm-tied integrators are far from their held state (outputs railed,
 * CMC below ground) and every AC figure is false. With clkstart = 1 the latch starts at the state the
-* held clock sets. The control section sets it only when a held operating point lands more than 10 mV
-* from the switched steady state: a nodeset moves the converged point within the solver's tolerance,
-* so where the plain start holds (all three sign-off corners) the figures stay as they were.
+* held clock sets. Both held operating points start it so: a copy with one integ2 capacitor changed (a
+* planted fault) failed every fallback of the held point at ss_1v08_0c without it, where the same point
+* with the latch started converged at once.
 .param clkstart=0
 .if (clkstart == 1)
 .nodeset v(xclk.ph1)={s_p1*vdd} v(xclk.ph1d)={s_p1*vdd} v(xclk.fb1)={s_p1*vdd}
@@ -112,18 +112,10 @@ alterparam vt_sumn=$int_sumn
 alterparam vt_cmc=$int_cmc
 alterparam vt_v2p=$int_v2p
 alterparam vt_v2n=$int_v2n
+* clkgen's latch started at the state the held clock sets (see above)
+alterparam clkstart=1
 reset
 op
-* a held operating point off the switched steady state: again with clkgen's latch started (see above)
-let op_off = 1
-let op_off = (abs(v(cmc) - $int_cmc) gt 0.01) or (abs(v(v2p)-v(v2n) - $int_v2p + $int_v2n) gt 0.01)
-let op_off = op_off or (abs(v(v2p)+v(v2n) - $int_v2p - $int_v2n) gt 0.02)
-if op_off
-  echo "integrating phase: held operating point off the switched state, clkgen latch started"
-  alterparam clkstart=1
-  reset
-  op
-end
 let ib1_na = 1e9*i(vib1)
 let ib2_na = 1e9*i(vib2)
 echo "ib1_na = $&ib1_na"
@@ -282,18 +274,10 @@ alterparam vt_sumn=$hold_sumn
 alterparam vt_cmc=$hold_cmc
 alterparam vt_v2p=$hold_v2p
 alterparam vt_v2n=$hold_v2n
+* clkgen's latch started at the state the held clock sets (see above)
+alterparam clkstart=1
 reset
 op
-* a held operating point off the switched steady state: again with clkgen's latch started (see above)
-let op_off = 1
-let op_off = (abs(v(cmc) - $hold_cmc) gt 0.01) or (abs(v(v2p)-v(v2n) - $hold_v2p + $hold_v2n) gt 0.01)
-let op_off = op_off or (abs(v(v2p)+v(v2n) - $hold_v2p - $hold_v2n) gt 0.02)
-if op_off
-  echo "hold phase: held operating point off the switched state, clkgen latch started"
-  alterparam clkstart=1
-  reset
-  op
-end
 let sump_op_mv = 1000*v(sump)
 let cmc_op_mv = 1000*v(cmc)
 let v2_op_mv = 1000*(v(v2p)-v(v2n))

@@ -351,20 +351,15 @@ NOISE_CONTROL = """.control
 alterparam mode=1
 alterparam rtie=1e9
 {alters}
+* clkgen's latch started at the state the held clock sets, as in the deck's held points
+alterparam clkstart=1
 reset
 op
 let op_off = (abs(v(cmc) - $int_cmc) gt 0.01) or (abs(v({out}p)-v({out}n) - $int_{out}p + $int_{out}n) gt 0.01)
 let op_off = op_off or (abs(v({out}p)+v({out}n) - $int_{out}p - $int_{out}n) gt 0.02)
 if op_off
-  alterparam clkstart=1
-  reset
-  op
-  let op_off = (abs(v(cmc) - $int_cmc) gt 0.01) or (abs(v({out}p)-v({out}n) - $int_{out}p + $int_{out}n) gt 0.01)
-  let op_off = op_off or (abs(v({out}p)+v({out}n) - $int_{out}p - $int_{out}n) gt 0.02)
-  if op_off
-    echo "ERROR: noise point off the switched steady state"
-    quit 1
-  end
+  echo "ERROR: noise point off the switched steady state"
+  quit 1
 end
 * Loop gain T (Tian) and feedback factor beta (summing nodes over feedback plates) on the noise grid.
 * A source vn at the OTA's input reaches the closed loop's output as vn T / (beta (1 + T)), so the
