@@ -396,3 +396,13 @@ sensitivity of the kit model's Newton steps to any netlist change as in the whol
 CI run of 2026-12-26 the kept fault read 53.97 and 53.81 dB at tt and ff again, but sign-off counts a
 fault as caught only when an item goes from pass to fail, and sndr with a run that gave no value at ss
 is an error, not a fail: the fault stands open in the list of open items until its ss run finishes.
+Cause and fix (2026-12-26): in the patched copy's ota1_loop log at ss_1v08_0c the integrating phase's held
+operating point failed Newton, gmin stepping, source stepping and ngspice's transient fallback, each
+with an error line; the deck's retry with clkgen's latch started (the nodesets of "Loop benches: railed
+held operating point") then converged at once and read the same figures as the unpatched netlist, but
+the errors already marked the run as failed. The held points of both loop decks and the
+characterisation's noise point now always start clkgen's latch at the state the held clock sets. The
+locked loop figures are unchanged to their printed digits at the three corners; op voltages moved by up
+to 25 uV and the output range by up to 0.3 mV (`signoff sim` of ota1_loop and ota2_loop before and after).
+On the patched copy the ss characterisation then finished, and the model read 54.76 dB at ss_1v08_0c
+(`signoff sim` of model_sndr on the patched copy, 2026-12-26).
