@@ -222,7 +222,7 @@ equations.
 
 The first prints the SNDR of a -3 dBFS, 119.1 Hz sine over 2^16 decisions after READY; the make
 targets draw doc/model_sweep.png (SNDR against amplitude, -80 to 0 dBFS) and doc/model_spectrum.png
-from the parameter set characterised at ff_1v32_70c. The ideal loop gives 82.98 dB (model tests). A run
+from the parameter set characterised at ff_1v32_70c. The ideal loop gives 82.98 dB (the case of tests/test_model.py that checks it against the architecture's 83.6 dB, rerun by itself on 2026-12-26). A run
 of 2^16 decisions takes 6 to 9 s of one core, and the characterisation before it 2.3 to 2.8 minutes.
 
 ## Ports
