@@ -197,6 +197,10 @@ Not kept: the header is left out, the sequencer's clock is gated by EN before it
 and the power-down current at ff stays over its limit (112 nA on a scratch deck cut to the power-down
 window, sequencer 86 nA).
 
+Tried again with 5 fF on every node (2026-12-26; the same header, always-on gates and reservoir on
+the present top level, `signoff sim` of wake at ff_1v32_70c on a trial branch, nothing kept): the run
+stopped in ngspice at 26.37 us, 'trouble with node vcm', at BOK's edge as before. The header stays out.
+
 ## Integrators: CMC and VBP pumped 0.43 V above VDD at the release
 Seen in the whole circuit at tt, with or without the header: at the release the first P1 joins the
 integrators' reset nodes to VCM while the keeper lets go of CMC, and CMC and VBP of both integrators go
