@@ -96,7 +96,7 @@ crossings: all
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	  echo "== $$bench $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.run.log 2>/dev/null; \
+	  for log in run command; do cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/$$log.log build/crossings/$$bench.$$corner.$$log.log 2>/dev/null; done; \
 	  grep -E '^row |^Not a sign-off' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
 

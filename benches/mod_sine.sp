@@ -1,8 +1,12 @@
 PEWMOD mod_sine: whole modulator on transistors, 250 Hz sine at -3 dBFS
 .include ../spice/pewmod.spice
 
-* -3 dBFS: 0.424 V peak differential, 0.212 V a side; about 170 decisions after READY
-.param tclk=7.8125u tpd=10u fin=250 amp={0.7071 * 0.3} tstop={tpd + 100u + 166*tclk}
+* -3 dBFS: 0.424 V peak differential, 0.212 V a side. The run ends 136 clocks after READY: nine
+* windows of 128 decisions, from near the sine's peak through its zero crossing at 1 ms (a length set by
+* the CI time, about 7 s of CPU a clock); tstop only bounds a wake-up of up to 100 us
+.param tclk=7.8125u tpd=10u fin=250 amp={0.7071 * 0.3} tstop={tpd + 100u + 136*tclk}
+.csparam half_v={vdd/2}
+.csparam tclk_v={tclk}
 
 vdd vdd 0 {vdd}
 
@@ -37,7 +41,12 @@ cready ready 0 20f
 .tran 100n {tstop}
 
 .control
+stop when v(ready) > $&half_v
 run
+delete all
+let t_end = time[length(time) - 1] + 136 * tclk_v
+stop when time > $&t_end
+resume
 rusage trantime tranpoints
 wrdata mod_sine.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 .endc
