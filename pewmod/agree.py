@@ -46,9 +46,18 @@ xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
 cbs bs 0 20f
 cready ready 0 20f
 .save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.csparam half_v={{vdd/2}}
+.csparam tclk_v={{tclk}}
+* tstop bounds a wake-up of up to 100 us; the run ends 130 clocks after READY, two past the last of the
+* 128 decisions that are weighed
 .tran 100n {{tstop}}
 .control
+stop when v(ready) > $&half_v
 run
+delete all
+let t_end = time[length(time) - 1] + 130 * tclk_v
+stop when time > $&t_end
+resume
 wrdata {name}.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 .endc
 .end
