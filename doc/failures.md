@@ -312,6 +312,15 @@ ngspice's transient fallback) into an estimate of 148,837 mV, so that its ramp r
 agree trials were stopped unfinished to free the cores. Not kept: the shunt stays at 3 fF, and the
 stops stay listed.
 
+Kept later (2026-12-26): 5 fF on every node in both configurations. In a CI run on a clean clone with
+5 fF (commit 60f255e, evaluation run), all sixteen agree cases finished, at tt_1v20_27c and ss_1v08_0c
+too, where one case of each had stopped with 3 fF: dc_err_pct_fs 0.108 and 0.105 %FS at tt, 0.072 and
+0.021 %FS at ss, 0.107 and 0.109 %FS at ff, and agree_pct_fs 0.000 to 0.096 %FS at the three corners.
+comp_ramp's .noise point at ss_1v08_0c, which the earlier 5 fF trial had taken from a failed operating
+point, converged through source stepping on the present netlist (sigma 0.129 mV; a copy of the CI run's
+deck cut after the .noise run). The sequencer behind a power header still stops with 5 fF (see "The
+sequencer behind a power header stopped every whole-circuit run").
+
 ## comp_ramp: a comparator with memory left the ramp's span
 comp_ramp found one offset, from the reset state, and centred both ramps on it. A comparator whose
 threshold depends on its last decision meets one threshold on the rising ramp (after 0s) and another on
