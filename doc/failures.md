@@ -419,3 +419,31 @@ locked loop figures are unchanged to their printed digits at the three corners; 
 to 25 uV and the output range by up to 0.3 mV (`signoff sim` of ota1_loop and ota2_loop before and after).
 On the patched copy the ss characterisation then finished, and the model read 54.76 dB at ss_1v08_0c
 (`signoff sim` of model_sndr on the patched copy, 2026-12-26).
+
+## Comparator runs with 5 fF per node: the stops moved, and one mismatch sample lost its search
+With 5 fF on every node and comp_ramp split into side-by-side runs (below), `signoff sim` of comp_ramp
+(2026-12-26) finished at tt_1v20_27c and at ff_1v32_70c, where the single ten-pass run had stopped
+with 3 fF, but the fourth ramp run at ss_1v08_0c stopped at 472.7 us, and on mismatch sample 4 at tt
+the search after forced 1s stopped at 11.72 us (node clk, a CLK fall), so that none of the three
+comparator rows and none of their mismatch rows is read whole. The same kind of stop, about one in a
+thousand clocks of comparator and clkgen, came with 3 fF (the ss and ff runs); the shunt moves it and
+does not remove it. With the mismatch row not measured on one sample, sign-off cannot count the planted
+comparator fault as caught (an item must go from pass to fail), and it is listed. Not tried: repeating
+a stopped run with another step limit or noise seed, which would choose the runs that finish.
+
+## CI time: the queue's order and the long single runs
+Sign-off starts the runs in the order of the specification's rows, eight at a time, and gives each
+planted fault the eighth of the cores that are left to it when four faults are entered. In the CI run
+of 2026-12-26 (92.6 minutes) the eight agree runs, each two ngspice cases and the characterisation,
+held every slot for 40 minutes; mod_sine, one 21-minute run, started only at 48 minutes, and it ran
+alone for the last 11; and the comparator fault's five samples, 7.2 minutes each, ran two at a time
+for 21.6 minutes. A processor-sharing model of that queue, fitted to the run's start and end times,
+gave 69.4 minutes for the benches, as measured. Changes (2026-12-26): comp_ramp runs its .noise point
+beside the first search, the two other searches together, then its passes two to a run at a corner
+and one to a run on a mismatch sample, each ramp run with its own noise seed; mod_sine ends 136 clocks
+after READY (nine windows of 128 decisions) instead of at 170; agree's cases end 130 clocks after READY
+instead of at a time that bounds a 100 us wake-up. None of these changes a limit. The model put the
+benches at about 63 minutes with the stops of 3 fF and about 72 with 5 fF, where agree's tt and ss
+cases and comp_ramp's ff run now run to their ends. The whole-circuit clock is not cheaper (see
+"Whole-circuit transients stop"), which leaves the benches' CPU time at about 490 CPU-minutes with
+5 fF, 61 minutes of eight cores before any fault.

@@ -7,7 +7,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 
 | finding | test or run | result | run |
 |---|---|---|---|
-| R1: first integrator swing exceeds the OTA range | mod_sine prints the settled v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range; the model clips at the characterised range and model_sndr prints its v1 and v2 peaks | at -3 dBFS at tt v1 peaks at 181 mV and v2 at 118 mV differential on transistors (held values), against an output range of 576 mV at tt and 496 mV at ss_1v08_0c. On the model over 2^16 decisions the ideal loop peaks at 0.39 and 0.37 of full scale (model tests), and the characterised model at 230 and 208 mV at tt, 233 and 218 mV at ss and 241 and 246 mV at ff, with clip levels of 576, 496 and 619 mV. The -3 dBFS transistor record at ss stops in ngspice at 33.2 us (open, mod-sine-ss) | mod_sine tt_1v20_27c and ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; mod_sine ss_1v08_0c, `signoff sim` of 2026-12-25; model_sndr at three corners, `signoff sim` of 2026-12-26 |
+| R1: first integrator swing exceeds the OTA range | mod_sine prints the settled v1 and v2 peaks; ota1_loop and ota2_loop print the OTA output range; the model clips at the characterised range and model_sndr prints its v1 and v2 peaks | at -3 dBFS at tt v1 peaks at 181 mV and v2 at 118 mV differential on transistors (held values), against an output range of 576 mV at tt and 496 mV at ss_1v08_0c; at ss_1v08_0c itself v1 peaks at 181.5 mV and v2 at 118.3 mV (spikes during the transfers 261.6 and 158.9 mV) against ranges of 496 mV (OTA1) and 501 mV (OTA2), with 5 fF per node (`signoff sim` of mod_sine at ss_1v08_0c, 2026-12-26, 136 decisions, track error 0.073 %FS). On the model over 2^16 decisions the ideal loop peaks at 0.39 and 0.37 of full scale (model tests), and the characterised model at 230 and 208 mV at tt, 233 and 218 mV at ss and 241 and 246 mV at ff, with clip levels of 576, 496 and 619 mV. The -3 dBFS transistor record at ss stops in ngspice at 33.2 us (open, mod-sine-ss) | mod_sine tt_1v20_27c and ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; mod_sine ss_1v08_0c, `signoff sim` of 2026-12-25; model_sndr at three corners, `signoff sim` of 2026-12-26 |
 | R2: power-down budget misses clock current, hot leakage and fill | wake prints ipd_na with a current for each block, CLK running, averaged over two whole clocks | 4.68 nA at tt, 0.78 nA at ss and 112.0 nA at ff_1v32_70c (sequencer 86.0 nA, clkgen 8.5 nA, integ1 7.5, comp 5.4, integ2 3.1, bias 1.4), over the 100 nA limit at ff and open (D3). CLK reaches the sequencer through an AND gate with EN, so its flops are not clocked in power-down. The sequencer's stock flow places fill cells sg13g2_fill_1 and sg13g2_fill_2 only, no decap cells (flow/config.mk; logic_flow, `signoff sim` of 2026-12-26) | wake at three corners, CI run of 2026-12-25 |
 | R3: SR latch and BS undefined in power-down; bistable .noise point | wake prints bs_pd_mv and the comparator's power-down current; comp_ramp prints the .noise sigma with its bandwidth | BS stays at 0.06 uV in power-down at tt, the comparator draws 0.19 nA; sigma_est 0.185 mV over 207 MHz (t_int 2.42 ns) at tt and 0.253 mV over 407 MHz (1.23 ns) at ff; at ss the .noise point converges only by ngspice's transient fallback and the run stops later in its ramp | wake and comp_ramp, CI run of 2026-12-25 |
 | R4: loop benches have no true operating point | ota1_loop and ota2_loop tie SUMP, SUMN and CMC through 1 GOhm to the switched transient's values, print both operating points, redo a held point that is more than 10 mV off with clkgen's held latch started, and stop if it stays off | the held points agree with the transient at every sign-off corner without the restart; at the crossing ss_1v32_0c the restart mended a false point (outputs at VDD, CMC at -0.85 V; design failures). The transient's own start and the output-range sweep's first point still come from ngspice's fallback at some corners (signoff notes it) | ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; `make crossings`, 2026-12-25 |
@@ -23,7 +23,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 | D3: power-down current over its limit at ff | wake at three corners, currents averaged over the last two whole clocks before release | 4.68 nA at tt (stretch row met), 0.78 nA at ss, 112.0 nA at ff against 100 nA: sequencer 86.0, clkgen 8.5 (40 before: gate tunnelling in its delay loads, now PMOS to VDD), integ1 7.5, comp 5.4, integ2 3.1, bias 1.4 nA. A header on the sequencer gave 31.4 nA but stopped every whole-circuit run, so it is not used; the ff row stays open after three attempts | `signoff sim` of wake, 2026-12-25 |
 | D4: stability rows read away from the real operating point | ota1_loop and ota2_loop with IB1 and IB2 from the bias cell and the held phases from clkgen | IB1 199 nA at tt, 153 nA at ss, 269 nA at ff (IB2 half of it); on the extracted integ1 ota1_pm 87.0, 92.1 and 86.2 deg, ota2_pm 89.5, 107.2 and 87.8 deg at tt, ss and ff; all stability rows also met at the six crossings | ota1_loop and ota2_loop, CI run of 2026-12-25; `make crossings`, 2026-12-25 |
 | D5: comparator figures carry more digits than their record | comp_ramp with ten passes at the corners and four on a mismatch sample, standard errors and ratios to the injected sigma printed; the estimator's end check on the record's own sigma, with tests for cut and complete records; thresholds after a forced 0 and a forced 1, each ramp centred on its own; the planted comparator fault | tests pass (one listed miss: one-pass Student-t(5) records are refused 8 times in 1,600). At tt 0.192 +- 0.028 mV rising (1.04 of the injected 0.185 mV), 0.206 +- 0.023 mV falling (1.12), shift 0.000 +- 0.030 mV; on the five samples sigma 0.145 to 0.214 mV and shift 0.019 to 0.062 mV, each with its standard error. The ss and ff runs stop in ngspice (open). The fault (outputs never precharged) reads 64.2 to 71.9 mV of shift and is caught | `make test`; CI run on a clean clone of 2026-12-25 |
-| D6: records not true as written | this record, the design review table and signoff/pending read against the logs | corrected: R2's row, the pending header and the ff current, mod_sine's phase comment, comp_ramp's decision count. The -3 dBFS record at ss (R1) stops in ngspice (open, mod-sine-ss) | reading; `signoff sim` of mod_sine at ss, 2026-12-25 |
+| D6: records not true as written | this record, the design review table and signoff/pending read against the logs | corrected: R2's row, the pending header and the ff current, mod_sine's phase comment, comp_ramp's decision count. The -3 dBFS record at ss (R1) stopped in ngspice with 3 fF per node, and ran through with 5 fF (R1's row) | reading; `signoff sim` of mod_sine at ss, 2026-12-25 and 2026-12-26 |
 | D7: reset switches conduct in power-down | wake prints RST's lowest and RSTB's highest level in power-down | RST at 1.2 V and RSTB at 0.2 uV at tt: RSTB stays low, since high made the integrators leak 50 nA at ff; sixteen PMOS conduct, each joining nodes of one side (design failures) | `signoff sim` of wake, 2026-12-25 |
 | D8: two document folders | the tree | one folder, doc/ | |
 | E1: clamps beside gated drivers feed the virtual rail | the header that was tried drove every resting output from an always-on gate, with no clamp | the header met the current but stopped the transients, so no header is used | trial runs, 2026-12-25 |
