@@ -41,10 +41,12 @@ def run_label(folder):
 
 
 def vdd_of(folder):
-    """The supply of the run, from the .param line that signoff writes into its deck."""
-    deck = Path(folder) / "run.sp"
-    if not deck.is_file():
-        raise ValueError(f"{deck}: no deck to read the supply from")
+    """The supply of the run, from the .param line that signoff writes into a deck bench's run.sp, or into
+    the header that a command bench (comp_ramp) includes."""
+    decks = [Path(folder) / name for name in ("run.sp", "header.spice") if (Path(folder) / name).is_file()]
+    if not decks:
+        raise ValueError(f"{folder}: no run.sp or header.spice to read the supply from")
+    deck = decks[0]
     found = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", deck.read_text(errors="replace"))
     if not found:
         raise ValueError(f"{deck}: no .param vdd line")
@@ -97,7 +99,9 @@ def printed_figures(path):
 
 def ramp(folder, out):
     directions, injected_mv = read_record(Path(folder) / RAMP_RECORD, vdd_of(folder))
-    estimate = printed_figures(Path(folder) / "post.log")
+    # the estimator's figures: command.log since comp_ramp runs as a command, post.log before
+    logs = [Path(folder) / name for name in ("command.log", "post.log") if (Path(folder) / name).is_file()]
+    estimate = printed_figures(logs[0] if logs else Path(folder) / "command.log")
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(5.0, 3.2))
     for name, marker in (("rise", "o"), ("fall", "s")):
@@ -107,7 +111,7 @@ def ramp(folder, out):
         try:
             sigma, crossing = estimate[f"sigma_{name}_mv"], estimate[f"crossing_{name}_mv"]
         except KeyError as missing:
-            raise ValueError(f"{folder}/post.log: no {missing.args[0]}") from None
+            raise ValueError(f"{folder}: no {missing.args[0]} in the run's log") from None
         axis.plot(levels, ndtr((levels - crossing) / sigma), color=points[0].get_color(), linewidth=0.8,
                   label=f"estimator: sigma {sigma:.3f} mV")
     axis.set_xlabel("differential input (mV)")

@@ -24,66 +24,70 @@ conditions, the results at each corner, the wake-up sequence and the model's use
 integ1 is simulated from its drawn layout, extracted with capacitance only (`signoff run
 signoff/integ1.toml`: no DRC violation, LVS match with 91 devices and 27 ports, 4308 fF of wiring,
 area 107,490 um2); the other cells are their schematics (leaf netlists from xschem, estimated wire
-loads). Every node carries 3 fF and 1 TOhm to ground (design failures). The figures come from the
-CI run on a clean clone of 2026-12-26 (commit a2cd2ca, `.ci/run`, logs under
-build/signoff/pewmod/spec/BENCH/CORNER/; every transistor figure equals that of the CI run of 2026-12-25)
-unless the row names another run. The model's figures are on parameters characterised from the
-transistors at the same corner and mismatch sample. "open" means the row stands in signoff/pending with its reason;
-"stopped" means ngspice stopped that run with 'timestep too small' (design failures).
+loads). Every node carries 5 fF and 1 TOhm to ground (design failures). The figures come from the
+CI run on a clean clone of 2026-12-26 (commit c35b0c8, `.ci/run`, logs under
+build/signoff/pewmod/spec/BENCH/CORNER/) unless the row names another run. The model's figures are on
+parameters characterised from the transistors at the same corner and mismatch sample. "open" means the
+row stands in signoff/pending with its reason; "stopped" means ngspice stopped that run with 'timestep
+too small' (design failures).
 
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
-| function_typical, track error (<= 2 %FS) | mod_sine | 0.110 %FS | | | met |
-| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.113 / 0.116 %FS | open: at tt and ss one of the two cases stops, and agree then prints neither |
-| function_corners on five mismatch samples at tt | agree | worst 0.445 / 0.394 %FS (sample 2) | | | met (no row of its own) |
-| power (<= 8 uW, tt) | wake | 3.92 uW | 2.47 uW | 6.64 uW | met |
-| pd_current (<= 100 nA, ff) | wake | 4.68 nA | 0.78 nA | 112.0 nA | open: over the limit at ff after three attempts (sequencer 86.0 nA) |
-| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.27 / 63.42 us | 52.27 / 66.80 us | 52.27 / 60.87 us | met |
-| wakeup_bias (<= 2 %) | wake | 0.001 % | 0.001 % | 0.000 % | met |
-| wakeup_cm (<= 10 mV) | wake | 0.92 mV | 6.42 mV | 1.97 mV | met |
+| function_typical, track error (<= 2 %FS) | mod_sine | 0.069 %FS | | | met |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.108 / 0.105 %FS | 0.072 / 0.021 %FS | 0.107 / 0.109 %FS | met |
+| function_corners on five mismatch samples at tt | agree | worst 0.443 / 0.440 %FS (sample 2) | | | met (no row of its own) |
+| power (<= 8 uW, tt) | wake | 3.94 uW | 2.49 uW | 6.67 uW | met |
+| pd_current (<= 100 nA, ff) | wake | 4.70 nA | 0.79 nA | 112.0 nA | open: over the limit at ff after four attempts (sequencer 86.0 nA) |
+| wakeup, measured / worst clock phase (<= 100 us) | wake | 52.27 / 63.73 us | 52.27 / 67.29 us | 52.27 / 61.07 us | met |
+| wakeup_bias (<= 2 %) | wake | 0.000 % | 0.001 % | 0.000 % | met |
+| wakeup_cm (<= 10 mV) | wake | 0.77 mV | 6.50 mV | 1.61 mV | met |
 | ota1_gain (>= 60 dB), extracted integ1 | ota1_loop | 69.50 dB | 69.02 dB | 69.21 dB | met |
-| ota1_pm / ota1_pm_hold (>= 55 deg), extracted integ1 | ota1_loop | 86.96 / 87.37 | 92.09 / 92.52 | 86.20 / 86.51 | met |
-| ota1_cm_pm (>= 55 deg), extracted integ1 | ota1_loop | 81.84 | 85.19 | 81.12 | met |
-| ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.52 / 84.48 | 107.2 / 86.38 | 87.84 / 83.59 | met |
-| ota2_cm_pm (>= 55 deg) | ota2_loop | 73.53 | 73.57 | 73.11 | met |
+| ota1_pm / ota1_pm_hold (>= 55 deg), extracted integ1 | ota1_loop | 86.96 / 87.36 | 92.04 / 92.46 | 86.20 / 86.51 | met |
+| ota1_cm_pm (>= 55 deg), extracted integ1 | ota1_loop | 81.89 | 85.15 | 81.18 | met |
+| ota2_pm / ota2_pm_hold (>= 55 deg) | ota2_loop | 89.41 / 84.52 | 106.4 / 86.34 | 87.79 / 83.69 | met |
+| ota2_cm_pm (>= 55 deg) | ota2_loop | 74.45 | 74.47 | 74.05 | met |
 | bias_startup, ramp and release (0.98 to 1.02) | bias_start | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.192 +- 0.028 / 0.206 +- 0.023 mV | stopped | stopped | open: the ss and ff runs stop |
-| comp_shift (<= 1 mV), ten passes | comp_ramp | 0.000 +- 0.030 mV | stopped | stopped | open: the ss and ff runs stop |
-| comp rows under mismatch, five samples at tt, four passes | comp_ramp | sigma 0.145 to 0.214 mV, shift 0.019 to 0.062 mV | | | met |
-| sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | met |
-| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.048 / 0.048 %FS | open: the tt and ss transistor cases stop |
+| comp sigma rise / fall (<= 2 mV), ten passes | comp_ramp | 0.182 +- 0.012 / 0.172 +- 0.015 mV | stopped | 0.212 +- 0.022 / 0.217 +- 0.019 mV | open: the ss run stops |
+| comp_shift (<= 1 mV), ten passes | comp_ramp | 0.036 +- 0.025 mV | stopped | 0.019 +- 0.031 mV | open: the ss run stops |
+| comp rows under mismatch, five samples at tt, four passes | comp_ramp | samples 1, 2, 3 and 5: sigma 0.153 to 0.224 mV, shift 0.022 to 0.035 mV; sample 4 stopped | | | open: sample 4's search stops |
+| sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 80.49 dB | 80.73 dB | 79.60 dB | met |
+| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.000 / 0.096 %FS | 0.000 / 0.048 %FS | 0.048 / 0.048 %FS | met |
 | model_agreement_mismatch, five samples at tt (<= 2 %FS) | agree | 0.000 to 0.337 %FS (worst sample 2) | | | met |
-| sndr_stretch (>= 80 dB; stretch) | model_sndr | 81.03 dB | 81.30 dB | 79.83 dB | missed at ff by 0.2 dB (stretch) |
-| logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner; `signoff sim`, 2026-12-26) |
-| logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met (same run) |
-| logic_setup_slack, worst of slow and fast (>= 0 ns) | logic_flow | 6249.17 ns (slow) | | | met (stock flow, 5% derate; `signoff sim`, 2026-12-26) |
-| logic_hold_slack, worst of slow and fast (>= 0 ns) | logic_flow | 0.1165 ns (fast) | | | met (same run) |
-| logic_violations (0) | logic_flow | 0 | | | met (same run) |
-| pd_current_stretch (<= 10 nA, tt; stretch) | wake | 4.68 nA | | | met (stretch) |
+| sndr_stretch (>= 80 dB; stretch) | model_sndr | 80.49 dB | 80.73 dB | 79.60 dB | missed at ff by 0.4 dB (stretch) |
+| logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner) |
+| logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met |
+| logic_setup_slack, worst of slow and fast (>= 0 ns) | logic_flow | 6249.2 ns (slow) | | | met (stock flow, 5% derate) |
+| logic_hold_slack, worst of slow and fast (>= 0 ns) | logic_flow | 0.1165 ns (fast) | | | met |
+| logic_violations (0) | logic_flow | 0 | | | met |
+| pd_current_stretch (<= 10 nA, tt; stretch) | wake | 4.70 nA | | | met (stretch) |
 
-Unlocked figures behind the rows (same run): at tt the supply power splits into integ1 2.27 uW, integ2
-0.79 uW, bias 0.60 uW, clkgen 0.21 uW, sequencer 0.03 uW and comparator 0.02 uW. In power-down at
-ff_1v32_70c the sequencer's kit cells draw 86.0 nA, clkgen 8.5, integ1 7.5, the comparator 5.4, integ2
-3.1 and the bias 1.4 nA; RST rests at VDD and RSTB at 3 uV. IB1 is 199 nA at tt, 153 nA at ss and 269 nA
-at ff, from the bias cell. The comparator's .noise estimate is 0.185 mV over 207 MHz (t_int 2.42 ns) at
-tt, and the recovered sigma reads 1.04 (rising) and 1.12 (falling) of the injected one; its thresholds
-after a 0 and after a 1 agree within one search step (15 uV). At -3 dBFS on transistors v1 peaks at
-181 mV and v2 at 118 mV differential at tt; the OTA output range (gain down 6 dB) is 576 mV at tt and
-496 mV at ss. The six crossings of supply, temperature and passives are in the crossings record (loop
-benches and bias start-up met everywhere; wake met at four, stopped at one, and repeats the ff
+Unlocked figures behind the rows (same run): READY rises at the same clock at all three corners (72.27 us,
+the ninth CLK edge of the run), as it did with 3 fF per node. At tt the supply power splits into integ1
+2.27 uW, integ2 0.79 uW, bias 0.60 uW, clkgen 0.22 uW, sequencer 0.04 uW and comparator 0.03 uW. In
+power-down at ff_1v32_70c the sequencer's kit cells draw 86.0 nA, clkgen 8.5, integ1 7.5, the
+comparator 5.4, integ2 3.1 and the bias 1.4 nA; RST rests at VDD and RSTB at 3 uV. IB1 is 199 nA at tt,
+153 nA at ss and 269 nA at ff, from the bias cell. The comparator's .noise estimate is 0.176 mV over
+181 MHz (t_int 2.76 ns) at tt and 0.228 mV (t_int 1.42 ns) at ff, and the recovered sigma reads 1.03
+(rising) and 0.98 (falling) of the injected one at tt; its thresholds after a 0 and after a 1 agree
+within one search step (15 uV). At -3 dBFS on transistors v1 peaks at 181.5 mV and v2 at 117.4 mV
+differential at tt (181.5 and 118.3 mV at ss_1v08_0c, `signoff sim` of mod_sine there, 2026-12-26); the
+OTA output range (gain down 6 dB) is 576 mV at tt and 496 mV at ss. The six crossings of supply,
+temperature and passives are in the crossings record, run with 3 fF per node before the change to 5 fF
+(loop benches and bias start-up met everywhere; wake met at four, stopped at one, and repeats the ff
 power-down miss at the sixth).
 
-Planted faults, each entered in its configuration, in the CI run of 2026-12-26: the bias start-up current
-steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at ss, caught by
-bias_startup); the comparator's output precharge gates on VDD (tests/faults/comp_no_reset.patch; shift
-64.2 to 71.9 mV on the five mismatch samples, caught by comp_shift_mismatch); an open unit of integ1's Ci
-array in the layout script (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim
-against 8); the sequencer's READY taken one stage early (tests/faults/seq_ready_early.patch; 838 failed
-checks, 419 on the sequencer and 419 on the model, caught by logic_bench); and Cs2 placed as eight units
-where four belong, so that c2 = 1 (tests/faults/integ2_cs2_eight_units.patch), the fault that moves a
-model figure: the model reads 53.97 dB at tt and 53.81 dB at ff against the 72 dB limit, but on the
-patched copy the characterisation's ota1_loop run at ss stops in ngspice, so sign-off sees sndr as not
-measured rather than failed and does not count the fault as caught (open, with its reason).
+Planted faults, each entered in its configuration, in the CI run of 2026-12-26 (c35b0c8): the bias
+start-up current steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at
+ss, caught by bias_startup); an open unit of integ1's Ci array in the layout script
+(tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim against 8); the sequencer's
+READY taken one stage early (tests/faults/seq_ready_early.patch; 838 failed checks, 419 on the sequencer
+and 419 on the model, caught by logic_bench); Cs2 placed as eight units where four belong, so that c2 = 1
+(tests/faults/integ2_cs2_eight_units.patch), the fault that moves a model figure: the model reads 53.67,
+54.23 and 52.53 dB at tt, ss and ff against the 72 dB limit, caught by sndr; and the comparator's output
+precharge gated on VDD (tests/faults/comp_no_reset.patch): the patched copy reads a shift of 64.4 to
+72.3 mV on mismatch samples 1, 2, 4 and 5 against the 1 mV bar (sample 3's search stopped in ngspice),
+but comp_shift_mismatch is not measured on sample 4 without the fault, so sign-off does not count the
+catch (open, with its reason; it was caught in the CI run of 9b97d60 with 3 fF per node).
 
 ### Wake-up logic
 
@@ -128,31 +132,34 @@ clock-tree leaves (0.1165 ns at the fast corner).
 
 ### Simulation time
 
-Time of each run in the CI run on a clean clone of 2026-12-26 (commit a2cd2ca; one thread per ngspice
-run, up to eight runs at once on 8 cores; agree runs its two cases and the characterisation side by
-side, so that agree's runs shared the cores during their first half hour). Wall time is from the run
-folders' file times; CPU time is ngspice's own or the characterisation's where the log prints it.
+Time of each run in the CI run on a clean clone of 2026-12-26 (commit c35b0c8; one thread per ngspice
+run; sign-off starts up to eight runs at once on 8 cores, in the order of the specification's rows;
+agree runs its two cases and the characterisation side by side, and comp_ramp up to five ngspice runs
+side by side, so that the cores were shared by more threads than they hold for most of the run). Wall
+time is from the run folders' file times; CPU time is ngspice's own or the characterisation's where the
+log prints it.
 
 | bench | clocks simulated | time per run |
 |---|---|---|
-| model_sndr (characterisation, then the model) | 2^16 of the model's | 5.0 to 6.0 minutes of wall time at the start, when agree's runs share the cores (2.1 to 2.6 CPU-minutes of characterisation, 12 to 15 s of the model) |
-| agree (two cases and the characterisation side by side, per corner and sample) | about 150 each | 34 to 37 minutes of wall time (the tt run stopped after 14) |
-| mod_sine (tt only) | about 180 | 19.8 minutes |
-| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 10.0 (ss), 11.2 (ff) and 16.5 (tt) minutes of wall time |
-| comp_ramp (comparator and clkgen only) | about 1,100 at a corner, 480 on a mismatch sample (three offset searches, then 1,000 or 400 decisions) | 17.1 minutes of wall time at tt, 7.5 to 7.8 on a mismatch sample |
-| ota1_loop, ota2_loop | 8 plus AC | 26 to 85 s of wall time |
+| model_sndr (characterisation, then the model) | 2^16 of the model's | 6.4 to 7.9 minutes of wall time at the start, beside agree's runs (2.7 CPU-minutes of characterisation at tt, 17 to 20 s of the model) |
+| agree (two cases and the characterisation side by side, per corner and sample) | about 137 each (to 130 clocks after READY) | 44 to 48 minutes of wall time |
+| mod_sine (tt only) | about 144 (to 136 clocks after READY) | 21.7 minutes of wall time, 21.6 CPU-minutes |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 63 | 22 to 23 minutes of wall time; 18 to 19 CPU-minutes |
+| comp_ramp (comparator and clkgen only; the .noise point and the first search, the two other searches, then the passes in up to five runs side by side) | about 1,100 at a corner, 480 on a mismatch sample | 12.4 to 13.5 minutes of wall time at a corner, 5.8 to 9.7 on a mismatch sample |
+| ota1_loop, ota2_loop | 8 plus AC | 1.1 to 1.6 minutes of wall time |
 | bias_start | none | seconds |
 | logic_bench (Icarus, 116 cases on the sequencer, then on the model) | about 1,580 of the sequencer's clock, each | about a second |
-| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 43 s of wall time |
-| the comparator fault (comp_ramp on five patched mismatch samples, two at once) | 480 each | 21 minutes of wall time |
-| the model-moving fault (model_sndr on a patched copy, three corners) | 2^16 of the model's | 4 minutes of wall time |
+| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 1.4 minutes of wall time |
+| the comparator fault (comp_ramp on five patched mismatch samples, two at once) | 480 each | 6.7 minutes of wall time |
+| the model-moving fault (model_sndr on a patched copy, three corners, two at once) | 2^16 of the model's | 5.8 minutes of wall time |
 
-The whole `.ci/run` took 87.5 minutes of wall time (the pewmod sign-off: its benches 64.6, the planted
-faults 21.4), over the 75-minute aim (open, ci-speed). With four planted faults the comparator fault's
-five samples ran two at a time (run folders' times), against four at a time with two faults; mod_sine,
-which starts only when agree, wake and comp_ramp have taken their slots, still sets the end of the
-benches. The CI runs of 2026-12-25 without the model's benches and with two faults took 75.2 and 77.4
-minutes.
+The whole `.ci/run` took 94.2 minutes of wall time (the pewmod sign-off: its benches 85.7, the planted
+faults 6.8), over the 75-minute aim (open, ci-speed). The comparator runs side by side cut the faults
+from 21.6 to 6.8 minutes, but with 5 fF per node agree's tt and ss cases and comp_ramp at ff now run to
+their ends, and mod_sine, which sign-off starts only once agree, wake and comp_ramp hold their slots,
+started at 65.8 minutes and ran alone for its last 15. The CI runs before: 92.6 minutes (3 fF per node,
+one comparator run a corner or sample; 9b97d60), 87.5 minutes (a2cd2ca), and 75.2 and 77.4 minutes
+without the model's benches (2026-12-25).
 
 ## Using it
 

@@ -50,39 +50,40 @@ best-case resistors and capacitors).
 Each figure names its source: "model" is the real-number model on the parameters characterised from the
 transistors at that corner, "transistors" the whole circuit in ngspice with integ1 from its drawn and
 extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads.
-The runs are the CI run on a clean clone of 2026-12-26 (commit a2cd2ca), whose transistor figures equal
-those of the CI run of 2026-12-25. "stopped" marks a run
-that ngspice ended with 'timestep too small' (see the design failures); such a row is open.
+The runs are the CI run on a clean clone of 2026-12-26 (commit c35b0c8), with 5 fF and 1 TOhm on every
+node of the transistor netlists. "stopped" marks a run that ngspice ended with 'timestep too small' (see
+the design failures); such a row is open.
 
 | parameter | limit | source | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS, 119 Hz, 500 Hz band | >= 72 dB | model | 81.0 dB | 81.3 dB | 79.8 dB | met |
-| DC error at +-0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | stopped (+0.4 FS) | stopped (-0.4 FS) | 0.113 / 0.116 %FS | open at tt and ss |
-| agreement with the model at +-0.4 FS | <= 2 %FS | transistors and model | stopped | stopped | 0.048 / 0.048 %FS | open at tt and ss |
-| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.110 %FS | | | met (tt only) |
+| SNDR, -3 dBFS, 119 Hz, 500 Hz band | >= 72 dB | model | 80.5 dB | 80.7 dB | 79.6 dB | met |
+| DC error at +0.4 / -0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | 0.108 / 0.105 %FS | 0.072 / 0.021 %FS | 0.107 / 0.109 %FS | met |
+| agreement with the model at +0.4 / -0.4 FS | <= 2 %FS | transistors and model | 0.000 / 0.096 %FS | 0.000 / 0.048 %FS | 0.048 / 0.048 %FS | met |
+| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.069 %FS | | | met (tt only) |
 | agreement with the model, five mismatch samples at tt | <= 2 %FS | transistors and model | 0.000 to 0.337 %FS | | | met |
-| supply power while converting | <= 8 uW (tt) | transistors | 3.92 uW | 2.47 uW | 6.64 uW | met |
-| power-down current, CLK running | <= 100 nA (ff) | transistors | 4.68 nA | 0.78 nA | 112.0 nA | missed at ff |
-| wake-up, measured / worst clock phase | <= 100 us | transistors | 52.3 / 63.4 us | 52.3 / 66.8 us | 52.3 / 60.9 us | met |
-| bias at READY against final | <= 2 % | transistors | 0.001 % | 0.001 % | 0.000 % | met |
-| output common mode at READY against final | <= 10 mV | transistors | 0.92 mV | 6.42 mV | 1.97 mV | met |
+| supply power while converting | <= 8 uW (tt) | transistors | 3.94 uW | 2.49 uW | 6.67 uW | met |
+| power-down current, CLK running | <= 100 nA (ff) | transistors | 4.70 nA | 0.79 nA | 112.0 nA | missed at ff |
+| wake-up, measured / worst clock phase | <= 100 us | transistors | 52.3 / 63.7 us | 52.3 / 67.3 us | 52.3 / 61.1 us | met |
+| bias at READY against final | <= 2 % | transistors | 0.000 % | 0.001 % | 0.000 % | met |
+| output common mode at READY against final | <= 10 mV | transistors | 0.77 mV | 6.50 mV | 1.61 mV | met |
 | OTA1 DC gain, extracted integ1 | >= 60 dB | transistors | 69.5 dB | 69.0 dB | 69.2 dB | met |
-| first integrator phase margin, extracted integ1 | >= 55 deg | transistors | 87.0 deg | 92.1 deg | 86.2 deg | met |
-| comparator sigma rise / fall (.noise estimate, ramp method) | <= 2 mV | transistors | 0.192 / 0.206 mV | stopped | stopped | open at ss and ff |
-| comparator crossing shift | <= 1 mV | transistors | 0.000 mV | stopped | stopped | open at ss and ff |
+| first integrator phase margin, extracted integ1 | >= 55 deg | transistors | 87.0 deg | 92.0 deg | 86.2 deg | met |
+| comparator sigma rise / fall (.noise estimate, ramp method) | <= 2 mV | transistors | 0.182 / 0.172 mV | stopped | 0.212 / 0.217 mV | open at ss |
+| comparator crossing shift | <= 1 mV | transistors | 0.036 mV | stopped | 0.019 mV | open at ss |
 | sequencer bench failures and unknown outputs after reset | 0 | RTL and model | 0 / 0 | | | met |
 | sequencer setup / hold slack after the flow, slow and fast, 5% derate | >= 0 ns | flow | 6249 / 0.117 ns | | | met |
 | sequencer routing, antenna and placement violations | 0 | flow | 0 | | | met |
 
-Stretch rows: the model's SNDR reaches 80 dB at tt and ss (81.0 and 81.3 dB) and misses it at ff by
-0.2 dB (79.8 dB); the power-down current at tt is 4.68 nA against the 10 nA stretch row.
+Stretch rows: the model's SNDR reaches 80 dB at tt and ss (80.5 and 80.7 dB) and misses it at ff by
+0.4 dB (79.6 dB); the power-down current at tt is 4.70 nA against the 10 nA stretch row.
 
-On five mismatch samples at tt the DC error stays within 0.445 %FS and the comparator's sigma within
-0.145 to 0.214 mV with a shift of at most 0.062 mV, and the transistors agree with the model within
-0.337 %FS (same CI run). The model's SNDR on the same five samples' parameters is 79.45 to 81.00 dB
-(`signoff sim` of model_sndr, 2026-12-26), although the
-first integrator's loop unity-gain frequency spreads from 245 to 871 kHz over them (572 kHz without
-mismatch): the OTA bias legs copy IB through 0.3 by 0.13 um devices, whose mismatch sets the OTA current.
+On five mismatch samples at tt the DC error stays within 0.443 %FS and the transistors agree with the
+model within 0.337 %FS (same CI run). The comparator's sigma is 0.153 to 0.224 mV with a shift of at
+most 0.035 mV on samples 1, 2, 3 and 5; on sample 4 a search run stopped in ngspice (open). With 3 fF per
+node the model's SNDR on the same five samples' parameters was 79.45 to 81.00 dB (`signoff sim` of
+model_sndr, 2026-12-26), although the first integrator's loop unity-gain frequency spreads from 245 to
+871 kHz over them (572 kHz without mismatch): the OTA bias legs copy IB through 0.3 by 0.13 um devices,
+whose mismatch sets the OTA current.
 
 integ1, the first integrator with its OTA, CMFB, common-centroid capacitor array and switches, occupies
 107,490 um2 as drawn.
@@ -91,7 +92,7 @@ integ1, the first integrator with its OTA, CMFB, common-centroid capacitor array
 
 ## Noise and resolution
 
-The model's in-band SNDR against the input amplitude peaks near -5 dBFS at 80 dB; the ideal loop
+The model's in-band SNDR against the input amplitude (parameters characterised at ff_1v32_70c in the same CI run) peaks near -5 dBFS at 79.9 dB; the ideal loop
 (infinite gain, no noise) reaches 83 dB at -3 dBFS, so thermal and flicker noise take about 2 to 3 dB.
 Runs of the model on a hand-typed nominal set with one effect turned off at a time (2026-12-26) show
 that the OTAs' noise costs most (79.5 dB with it, 83.1 dB without), then kT/C of the sampling capacitors
@@ -111,7 +112,7 @@ injected at its input in a transient and recovered from a slow ramp in both dire
 
 While PD is high, the bias, the clock generator and both integrators are off, every phase is low, the
 comparator rests in reset, and BS and READY are low. When PD falls, EN rises at once and the bias
-starts. The sequencer's flops stay reset until the bias reports BOK, 6 to 12 us later. From BOK on, a
+starts. The sequencer's flops stay reset until the bias reports BOK, 6 to 13 us later. From BOK on, a
 two-flop synchroniser on CLK, three clocks of integrator reset (RST) and one more clock bring READY up,
 six CLK rises after BOK. The first decision after READY comes from integrators that have run one clock
 since the reset. PD high returns READY low and RST high at once. A supply ramp with PD low keeps READY
@@ -135,6 +136,14 @@ run's folder as params.json.
 
 ## Open items
 
-The power-down current at ff (112 nA against 100 nA) is over its limit after three recorded attempts,
-and the rows marked stopped are open because ngspice ends those whole-circuit runs. Both are listed with
-their reasons in the project's open items and the design failures.
+The power-down current at ff (112 nA against 100 nA) is over its limit after four recorded attempts.
+The comparator's rows at ss and on one mismatch sample are open because ngspice ends those runs
+('timestep too small'), and so the planted comparator fault cannot be counted as caught. Each is listed
+with its reason in the project's open items and the design failures.
+
+## Plots
+
+The plots above are drawn by `make figures model-sweep model-spectrum` from the records of the CI run on a
+clean clone of 2026-12-26 (commit c35b0c8): the wake-up and the comparator ramp record at tt, and the
+model's sweep and spectrum on the parameters characterised at ff_1v32_70c; the integ1 layout by `make
+picture` from the drawn GDS.
