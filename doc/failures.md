@@ -434,16 +434,20 @@ a stopped run with another step limit or noise seed, which would choose the runs
 ## CI time: the queue's order and the long single runs
 Sign-off starts the runs in the order of the specification's rows, eight at a time, and gives each
 planted fault the eighth of the cores that are left to it when four faults are entered. In the CI run
-of 2026-12-26 (92.6 minutes) the eight agree runs, each two ngspice cases and the characterisation,
-held every slot for 40 minutes; mod_sine, one 21-minute run, started only at 48 minutes, and it ran
-alone for the last 11; and the comparator fault's five samples, 7.2 minutes each, ran two at a time
-for 21.6 minutes. A processor-sharing model of that queue, fitted to the run's start and end times,
-gave 69.4 minutes for the benches, as measured. Changes (2026-12-26): comp_ramp runs its .noise point
-beside the first search, the two other searches together, then its passes two to a run at a corner
-and one to a run on a mismatch sample, each ramp run with its own noise seed; mod_sine ends 136 clocks
-after READY (nine windows of 128 decisions) instead of at 170; agree's cases end 130 clocks after READY
-instead of at a time that bounds a 100 us wake-up. None of these changes a limit. The model put the
-benches at about 63 minutes with the stops of 3 fF and about 72 with 5 fF, where agree's tt and ss
-cases and comp_ramp's ff run now run to their ends. The whole-circuit clock is not cheaper (see
-"Whole-circuit transients stop"), which leaves the benches' CPU time at about 490 CPU-minutes with
-5 fF, 61 minutes of eight cores before any fault.
+of 2026-12-26 with 3 fF per node (9b97d60, 92.6 minutes) the eight agree runs, each two ngspice cases
+and the characterisation, held every slot for 40 minutes; mod_sine, one 21-minute run, started only at
+48 minutes and ran alone for the last 11; and the comparator fault's five samples, 7.2 minutes each, ran
+two at a time for 21.6 minutes. A processor-sharing model of that queue (a scratch script, not kept),
+fitted to the run folders' start and end times, gave the same 69.4 minutes for the benches.
+Changes: comp_ramp runs its .noise point beside the first search, the two other searches together, then
+its passes two to a run at a corner and one to a run on a mismatch sample, each ramp run with its own
+noise seed; mod_sine ends 136 clocks after READY (nine windows of 128 decisions) instead of at 170;
+agree's cases end 130 clocks after READY instead of at a time that bounds a 100 us wake-up. None of
+these changes a limit. Tried and not kept: KLU in place of the sparse solver, whose transient operating
+point failed on the wake deck at tt (scratch copy, 2026-12-26).
+Result: the CI run on a clean clone of c35b0c8 (2026-12-26, 5 fF per node) took 94.2 minutes: the
+faults 6.8 minutes instead of 21.6, but the benches 85.7, because with 5 fF agree's tt and ss cases
+and comp_ramp at ff run to their ends (agree's runs held the slots for 53 minutes), and mod_sine,
+started at 65.8 minutes, ran alone for its last 15. The benches hold about 490 CPU-minutes, 61 minutes
+of the eight cores before any fault, so the 75-minute aim needs a cheaper whole-circuit clock, which
+none of the trials gave.
