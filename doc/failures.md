@@ -448,6 +448,6 @@ point failed on the wake deck at tt (scratch copy, 2026-12-26).
 Result: the CI run on a clean clone of c35b0c8 (2026-12-26, 5 fF per node) took 94.2 minutes: the
 faults 6.8 minutes instead of 21.6, but the benches 85.7, because with 5 fF agree's tt and ss cases
 and comp_ramp at ff run to their ends (agree's runs held the slots for 53 minutes), and mod_sine,
-started at 65.8 minutes, ran alone for its last 15. The benches hold about 490 CPU-minutes, 61 minutes
+started at 65.8 minutes, ran alone for its last 15. The benches hold an estimated 490 CPU-minutes (from the logged CPU times and the per-clock cost), 61 minutes
 of the eight cores before any fault, so the 75-minute aim needs a cheaper whole-circuit clock, which
 none of the trials gave.
