@@ -96,15 +96,18 @@ record").
      - Binding (every whole-circuit row)
      - The stop was traced to a Newton iterate that the kit's compiled MOS model does not limit, on the
        nodes with the least capacitance, and to retries that start from its NaN (design failures). Every
-       node carries 3 fF and 1 TOhm; options are validated side by side against the tight setting. Three
-       CI runs still stop (agree at tt and ss, comp_ramp at ss) and stay open; 5 fF was tried and not kept.
+       node carries 5 fF and 1 TOhm (3 fF before, which left agree stopped at tt and ss); options are
+       validated against the tight setting on the same decks (READY clock, wake and power figures).
+       comp_ramp still stops at ss and in one search on mismatch sample 4; those rows stay open.
      - The two short reproductions before and after; wake at tt side by side (READY clock, wake and power
        figures); the CI run.
    * - D2
      - Whole-circuit runs cost 5.2 s of CPU a clock, and CI took 48 to 68 minutes before the extracted
        core, the model and more faults.
      - Process (CI time)
-     - trtol = 20 was 1.31 times faster but flipped a flop, so it is not used; the speed-up is open.
+     - trtol = 20 was 1.31 times faster but flipped a flop, and KLU found no transient operating point,
+       so neither is used; the speed-up is open. comp_ramp runs its searches and passes side by side, and
+       agree and mod_sine end a fixed count of clocks after READY.
      - wake at tt side by side; the README's time table from the CI run.
    * - D3
      - 160 nA in power-down at ff_1v32_70c, over the 100 nA limit: the sequencer clocked in power-down and
@@ -160,5 +163,6 @@ record").
      - Twenty comparator passes break the 30-minute run limit and stretch CI.
      - Process (CI time)
      - Ten passes rather than twenty (a pass costs about 1.7 CPU-minutes), four on a mismatch sample, with
-       their standard errors printed; comp_ramp has its own 60 minutes.
+       their standard errors printed; comp_ramp has its own 60 minutes and runs its passes in up to five
+       ngspice runs side by side, each with its own noise seed.
      - The README's time table from the CI run.
