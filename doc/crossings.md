@@ -4,19 +4,21 @@ Each block's shortest bench at the six crossings of benches/crossings.toml (`mak
 CI): slow devices at 1.32 V and 0 C and at 1.08 V and 70 C, fast devices at 1.08 V and 70 C and at
 1.32 V and 0 C, slow devices with best-case passives (ss_1v08_0c_bcs) and fast devices with worst-case
 passives (ff_1v32_70c_wcs). integ1 is its extracted layout, the other cells their schematics. Figures
-are copied from the runs' logs (build/crossings/): the loop benches from `make crossings
-CROSS_BENCHES=ota1_loop` and `CROSS_BENCHES=ota2_loop` after the loop benches' held-latch start
-(2026-12-25), bias_start from `make crossings CROSS_BENCHES=bias_start` (2026-12-25). The limits are
-the specification's: gain at least 60 dB, every phase margin at least 55 deg, iref_ratio 0.98 to 1.02.
+are copied from the runs' logs (build/crossings/): the loop benches and bias_start from `make crossings
+CROSS_BENCHES=ota1_loop`, `CROSS_BENCHES=ota2_loop` and `CROSS_BENCHES=bias_start`, side by side, with 5 fF
+on every node and clkgen's latch started at every held operating point (2026-12-26, commit b8f1c81).
+The limits are the specification's: gain at least 60 dB, every phase margin at least 55 deg, iref_ratio
+0.98 to 1.02. The wake and comp_ramp tables below were run with 3 fF per node, before the change to 5 fF,
+and were not repeated.
 
 | crossing | ota1 gain dB | ota1 pm / hold / cm deg | ota2 pm / hold / cm deg | bias iref_ratio | result |
 |---|---|---|---|---|---|
-| ss_1v32_0c | 70.85 | 87.2 / 87.7 / 82.3 | 90.1 / 84.9 / 73.5 | 1.000 | met |
-| ss_1v08_70c | 65.81 | 88.9 / 89.6 / 84.4 | 95.4 / 85.7 / 73.9 | 1.000 | met |
-| ff_1v08_70c | 67.38 | 86.7 / 87.0 / 81.5 | 88.9 / 84.0 / 73.5 | 1.000 | met |
-| ff_1v32_0c | 72.55 | 86.1 / 86.4 / 81.0 | 87.8 / 83.5 / 73.1 | 1.000 | met |
-| ss_1v08_0c_bcs | 68.81 | 92.0 / 92.4 / 83.9 | 108.4 / 85.7 / 73.2 | 1.000 | met |
-| ff_1v32_70c_wcs | 69.45 | 86.7 / 87.0 / 81.4 | 88.3 / 84.5 / 73.3 | 1.000 | met |
+| ss_1v32_0c | 70.85 | 87.2 / 87.7 / 82.3 | 90.0 / 84.9 / 74.5 | 1.000 | met |
+| ss_1v08_70c | 65.81 | 88.9 / 89.5 / 84.4 | 95.1 / 85.7 / 74.8 | 1.000 | met |
+| ff_1v08_70c | 67.38 | 86.7 / 87.0 / 81.6 | 88.8 / 84.1 / 74.4 | 1.000 | met |
+| ff_1v32_0c | 72.55 | 86.1 / 86.4 / 81.1 | 87.8 / 83.6 / 74.0 | 1.000 | met |
+| ss_1v08_0c_bcs | 68.81 | 92.0 / 92.3 / 83.9 | 107.5 / 85.7 / 74.2 | 1.000 | met |
+| ff_1v32_70c_wcs | 69.45 | 86.7 / 87.0 / 81.5 | 88.2 / 84.5 / 74.2 | 1.000 | met |
 
 wake at the crossings, from `make crossings CROSS_BENCHES=wake` (two halves of the corner list side by
 side, 2026-12-25); the limits are the specification's (power at most 8 uW, power-down current at most
