@@ -256,7 +256,7 @@ of 2^16 decisions takes 6 to 9 s of one core, and the characterisation before it
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
 | benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench and its two DUT wrappers; characterise/, the characterisation's own short decks |
 | flow/ | the sequencer's configuration for the stock OpenROAD flow, its constraints, timing and check scripts |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, the drivers of comp_ramp and agree (ngspice runs side by side), sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
 | doc/ | datasheet, design review, review record, design failures, crossings record, the plots |
