@@ -65,5 +65,5 @@ same kit-model stop as at ss_1v08_0c (design failures), so the comparator is not
 Failures on the way: before the held-latch start, ota2_loop at ss_1v32_0c read its AC figures at a
 false operating point (outputs at VDD, CMC at -0.85 V), and an earlier run of ota1_loop at
 ss_1v08_0c_bcs gave no common-mode unity crossing (design failures, "Loop benches: railed held operating
-point"). comp_ramp at ss_1v32_0c and ss_1v08_70c stopped in ngspice (above; open in signoff/pending, row
-crossings).
+point"). comp_ramp at ss_1v32_0c and ss_1v08_70c stopped in ngspice with 3 fF, and at ss_1v32_0c with 5 fF
+as well (above; open in signoff/pending, row crossings).
