@@ -21,7 +21,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 | D1: whole-circuit transients stop, or finish wrong | two short reproductions cut from the CI run's decks (comp_ramp sample 3 at tt, one 2.6 s transient; wake at ff cut to 27 us), a diagnostic build of the kit's PSP source that prints every evaluation off the supply, then wake at tt side by side with the tight setting; the CI runs on a clean clone | the stop is a Newton iterate that the compiled model does not limit, first on the nodes with the least capacitance (clkgen's stacked PMOS xclk.xmp8 and xmp9; the sequencer's flops at release_n's edge), growing to 1e11 V and a NaN junction current, after which every retry starts from the NaN (design failures). With 3 fF and 1 TOhm per node agree's +0.4 FS case at tt and -0.4 FS case at ss still stopped (CI runs of 2026-12-25 and 2026-12-26); with 5 fF every agree case, wake at three corners, mod_sine at tt and ss and comp_ramp at tt and ff finish, READY keeps its clock (72.27 us at every corner) and function_corners and model_agreement are met at all three corners. Still stopped: comp_ramp's fourth ramp run at ss (472.7 us) and the search after forced 1s on mismatch sample 4 (11.72 us), both at a CLK edge (open: comp rows at ss, comp mismatch rows) | trial runs, `signoff sim`, and the CI runs of 2026-12-25 and 2026-12-26 (last c35b0c8) |
 | D2: whole-circuit runs too slow | wake's first case at tt, CPU side by side; the whole CI's wall time | not met: 296 s before, 364 s with the extracted integ1 and 3 fF per node (35,915 time points against 31,316); trtol = 20 was 1.31 times faster but put READY one clock after BOK, and KLU found no transient operating point, so neither is used. The whole CI took 75.2 minutes, 87.5 and 92.6 with the model's benches, and 94.2 with 5 fF per node, comp_ramp's runs side by side (faults 21.6 to 6.8 minutes) and agree and mod_sine ended a fixed count of clocks after READY (open, ci-speed) | trial runs and the CI runs of 2026-12-25 and 2026-12-26 |
 | D3: power-down current over its limit at ff | wake at three corners, currents averaged over the last two whole clocks before release | 4.70 nA at tt (stretch row met), 0.79 nA at ss, 112.0 nA at ff against 100 nA: sequencer 86.0, clkgen 8.5 (40 before: gate tunnelling in its delay loads, now PMOS to VDD), integ1 7.5, comp 5.4, integ2 3.1, bias 1.4 nA. A header on the sequencer gave 31.4 nA but stopped every whole-circuit run, with 1 fF and with 5 fF per node, so it is not used; the ff row stays open after four attempts | `signoff sim` of wake, 2026-12-25 and 2026-12-26; CI run of c35b0c8 |
-| D4: stability rows read away from the real operating point | ota1_loop and ota2_loop with IB1 and IB2 from the bias cell and the held phases from clkgen | IB1 199 nA at tt, 153 nA at ss, 269 nA at ff (IB2 half of it); on the extracted integ1 ota1_pm 87.0, 92.0 and 86.2 deg, ota2_pm 89.4, 106.4 and 87.8 deg at tt, ss and ff (5 fF per node); all stability rows also met at the six crossings with 3 fF | ota1_loop and ota2_loop, CI run of 2026-12-26 (c35b0c8); `make crossings`, 2026-12-25 |
+| D4: stability rows read away from the real operating point | ota1_loop and ota2_loop with IB1 and IB2 from the bias cell and the held phases from clkgen | IB1 199 nA at tt, 153 nA at ss, 269 nA at ff (IB2 half of it); on the extracted integ1 ota1_pm 87.0, 92.0 and 86.2 deg, ota2_pm 89.4, 106.4 and 87.8 deg at tt, ss and ff (5 fF per node); all stability rows also met at the six crossings, with 3 fF and again with 5 fF | ota1_loop and ota2_loop, CI run of 2026-12-26 (c35b0c8); `make crossings`, 2026-12-25 and 2026-12-26 |
 | D5: comparator figures carry more digits than their record | comp_ramp with ten passes at the corners and four on a mismatch sample, standard errors and ratios to the injected sigma printed; the estimator's end check on the record's own sigma, with tests for cut and complete records; thresholds after a forced 0 and a forced 1, each ramp centred on its own; each ramp run with its own noise seed; the planted comparator fault | tests pass (one listed miss: one-pass Student-t(5) records are refused 8 times in 1,600). With 5 fF per node at tt 0.182 +- 0.012 mV rising (1.03 of the injected 0.176 mV), 0.172 +- 0.015 mV falling (0.98), shift 0.036 +- 0.025 mV; at ff 0.212 +- 0.022 and 0.217 +- 0.019 mV, shift 0.019 +- 0.031 mV; on samples 1, 2, 3 and 5 sigma 0.153 to 0.224 mV and shift 0.022 to 0.035 mV. The ss run and sample 4's search stop in ngspice (open). The fault (outputs never precharged) reads 64.4 to 72.3 mV of shift on four samples, but sign-off does not count the catch while sample 4 gives no value without it (open); with 3 fF it was caught (64.2 to 71.9 mV) | `make test`; CI runs on a clean clone of 2026-12-25, 9b97d60 and c35b0c8 |
 | D6: records not true as written | this record, the design review table and signoff/pending read against the logs | corrected: R2's row, the pending header and the ff current, mod_sine's phase comment, comp_ramp's decision count. The -3 dBFS record at ss (R1) stopped in ngspice with 3 fF per node, and ran through with 5 fF (R1's row) | reading; `signoff sim` of mod_sine at ss, 2026-12-25 and 2026-12-26 |
 | D7: reset switches conduct in power-down | wake prints RST's lowest and RSTB's highest level in power-down | RST at 1.2 V and RSTB at 0.2 uV at tt: RSTB stays low, since high made the integrators leak 50 nA at ff; sixteen PMOS conduct, each joining nodes of one side (design failures) | `signoff sim` of wake, 2026-12-25 |
