@@ -74,8 +74,7 @@ differential at tt (181.5 and 118.3 mV at ss_1v08_0c, `signoff sim` of mod_sine 
 OTA output range (gain down 6 dB) is 576 mV at tt and 496 mV at ss. The six crossings of supply,
 temperature and passives are in the crossings record, with 5 fF per node (2026-12-26): the loop benches,
 bias start-up and wake met their rows at every crossing but one, where wake repeats the ff power-down
-miss; comp_ramp met its rows at ss 1.08 V 70 C and stopped at ss 1.32 V 0 C (at the other four it met them with
-3 fF, not repeated).
+miss; comp_ramp met its rows at three crossings and stopped in ngspice at the other three.
 
 Planted faults, each entered in its configuration, in the CI run of 2026-12-26 (c35b0c8): the bias
 start-up current steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at

@@ -57,7 +57,17 @@ With 5 fF per node and comp_ramp's runs side by side (`signoff sim benches/cross
 --corner ss_1v32_0c,ss_1v08_70c`, 2026-12-26, commit b8f1c81), ss_1v08_70c finished and met its rows
 (sigma injected 0.168 mV, t_int 6.1 ns; rise 0.179 +- 0.017 mV, fall 0.161 +- 0.007 mV, shift 0.016 +-
 0.017 mV), and at ss_1v32_0c three of the five ramp runs stopped in ngspice (at 260, 330 and 861 us),
-so the comparator is not judged there. The other four crossings were not repeated with 5 fF.
+so the comparator is not judged there. The other four, side by side with 5 fF (same commit):
+
+| crossing | sigma injected mV (t_int ns) | sigma rise mV | sigma fall mV | shift mV (signed) | result |
+|---|---|---|---|---|---|
+| ff_1v08_70c | 0.210 (2.24) | 0.228 +- 0.023 | 0.211 +- 0.018 | 0.017 +- 0.024 (-0.017) | met |
+| ff_1v32_0c | | stopped | stopped | stopped | the search after forced 1s stopped at 11.72 us, node xclk.n0 |
+| ss_1v08_0c_bcs | | stopped | stopped | stopped | two of the five ramp runs stopped, at 66.4 us and 1.05 ms |
+| ff_1v32_70c_wcs | 0.229 (1.58) | 0.207 +- 0.023 | 0.226 +- 0.029 | 0.022 +- 0.031 (+0.022) | met |
+
+With 5 fF the comparator and clkgen stop at three of the six crossings (at two with 3 fF), always at a
+CLK edge: the shunt moves these stops and does not remove them (design failures).
 
 The two slow-device runs at the supply's other end stopped in the first of the offset searches, the
 same kit-model stop as at ss_1v08_0c (design failures), so the comparator is not judged there.
@@ -65,5 +75,5 @@ same kit-model stop as at ss_1v08_0c (design failures), so the comparator is not
 Failures on the way: before the held-latch start, ota2_loop at ss_1v32_0c read its AC figures at a
 false operating point (outputs at VDD, CMC at -0.85 V), and an earlier run of ota1_loop at
 ss_1v08_0c_bcs gave no common-mode unity crossing (design failures, "Loop benches: railed held operating
-point"). comp_ramp at ss_1v32_0c and ss_1v08_70c stopped in ngspice with 3 fF, and at ss_1v32_0c with 5 fF
-as well (above; open in signoff/pending, row crossings).
+point"). comp_ramp at ss_1v32_0c and ss_1v08_70c stopped in ngspice with 3 fF, and at ss_1v32_0c, ff_1v32_0c
+and ss_1v08_0c_bcs with 5 fF (above; open in signoff/pending, row crossings).
