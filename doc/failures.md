@@ -312,10 +312,15 @@ ngspice's transient fallback) into an estimate of 148,837 mV, so that its ramp r
 agree trials were stopped unfinished to free the cores. Not kept: the shunt stays at 3 fF, and the
 stops stay listed.
 
-Kept later (2026-12-26): 5 fF on every node in both configurations. In a CI run on a clean clone with
-5 fF (commit 60f255e, evaluation run), all sixteen agree cases finished, at tt_1v20_27c and ss_1v08_0c
+Kept later (2026-12-26): 5 fF on every node in both configurations. In an evaluation CI run on a clean
+clone with 5 fF (commit 60f255e, ended by hand once its agree and wake runs were done, so it gave no
+verdict), all sixteen agree cases finished, at tt_1v20_27c and ss_1v08_0c
 too, where one case of each had stopped with 3 fF: dc_err_pct_fs 0.108 and 0.105 %FS at tt, 0.072 and
-0.021 %FS at ss, 0.107 and 0.109 %FS at ff, and agree_pct_fs 0.000 to 0.096 %FS at the three corners.
+0.021 %FS at ss, 0.107 and 0.109 %FS at ff, and agree_pct_fs 0.000 to 0.096 %FS at the three corners;
+the CI run on a clean clone of c35b0c8 gave the same figures. wake against its 3 fF runs: READY at the
+same clock (72.27 us) at every corner; power at tt 3.94 against 3.92 uW, the power-down current at ff
+111.99 against 111.96 nA, the common mode at READY 0.77 against 0.92 mV at tt and 1.61 against 1.97 mV
+at ff.
 comp_ramp's .noise point at ss_1v08_0c, which the earlier 5 fF trial had taken from a failed operating
 point, converged through source stepping on the present netlist (sigma 0.129 mV; a copy of the CI run's
 deck cut after the .noise run). The sequencer behind a power header still stops with 5 fF (see "The
@@ -428,7 +433,10 @@ the search after forced 1s stopped at 11.72 us (node clk, a CLK fall), so that n
 comparator rows and none of their mismatch rows is read whole. The same kind of stop, about one in a
 thousand clocks of comparator and clkgen, came with 3 fF (the ss and ff runs); the shunt moves it and
 does not remove it. With the mismatch row not measured on one sample, sign-off cannot count the planted
-comparator fault as caught (an item must go from pass to fail), and it is listed. Not tried: repeating
+comparator fault as caught (an item must go from pass to fail), and it is listed. At the crossings
+with 5 fF, comp_ramp stopped at ss 1.32 V 0 C (three ramp runs), ff 1.32 V 0 C (a search, 11.72 us) and
+ss 1.08 V 0 C with best-case passives (two ramp runs), against two crossings with 3 fF (crossings
+record). Not tried: repeating
 a stopped run with another step limit or noise seed, which would choose the runs that finish.
 
 ## CI time: the queue's order and the long single runs
