@@ -148,6 +148,7 @@ if $stage = 0
   echo "mismatch_sample = $mismatch_flag"
   echo "signature_uv = $signature_uv"
   echo "noise_skip = $&skip"
+  echo "period_s = $&period"
 end
 
 * offsets: bisections of +-60 mV on a DC input, noiseless. Search 0 decides at the first clock after EN
@@ -262,6 +263,9 @@ if $stage = 2
   set wr_singlescale
   set wr_vecnames
   wrdata comp_ramp_part.txt pass direction step_index level_mv decision q_v sigma_inj_mv
+  setplot const
+  let step_v = span_v / levels
+  echo "step_v = $&step_v"
   echo "signature_uv = $signature_uv"
 end
 .endc

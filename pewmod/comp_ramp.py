@@ -22,7 +22,8 @@ from pathlib import Path
 import numpy as np
 
 from pewmod import comp_ramp_post
-from pewmod.characterise import ERRORS, FIGURE, assemble, corner_parameter_lines, deck_body
+from pewmod.characterise import ERRORS, FIGURE, CharacterisationError, assemble, corner_parameter_lines, deck_body
+from pewmod.characterise import figures as printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comp_ramp.sp"
@@ -82,17 +83,6 @@ def side_by_side(runs):
     return logs
 
 
-def printed_figures(log, names, where):
-    values = dict(FIGURE.findall(log))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RampRunError(f"{where}: no figure {', '.join(missing)}")
-    try:
-        return {name: float(values[name]) for name in names}
-    except ValueError:
-        raise RampRunError(f"{where}: a figure is not a number") from None
-
-
 def join_records(parts, period):
     """The ramp runs' records as one, passes renumbered in order and time running on."""
     header, lines, passes, offset = None, [], 0, 0.0
@@ -124,8 +114,8 @@ def main():
 
     # round 1: the integration time and .noise sigma, and the search from the reset state
     logs = side_by_side([run("comp_ramp_point", stage=0), run("comp_ramp_search0", stage=1, search_no=0)])
-    point = printed_figures(logs["comp_ramp_point"], ["t_int_s", "sigma_est_v", "mismatch_sample", "noise_skip"],
-                            "comp_ramp_point")
+    point = printed_figures(logs["comp_ramp_point"], ["t_int_s", "sigma_est_v", "mismatch_sample", "noise_skip",
+                                                      "period_s"], "comp_ramp_point")
     signatures = {name: FIGURE.findall(log) for name, log in logs.items()}
     fresh = printed_figures(logs["comp_ramp_search0"], ["offset_v"], "comp_ramp_search0")["offset_v"]
 
@@ -148,6 +138,9 @@ def main():
                                memory_v=after1 - after0, sigma_v=sigma, run_passes=per_run, noise_seed=index + 1)))
     logs = side_by_side(ramp_runs)
     signatures |= {name: FIGURE.findall(log) for name, log in logs.items()}
+    steps = {printed_figures(log, ["step_v"], name)["step_v"] for name, log in logs.items()}
+    if len(steps) != 1:
+        raise RampRunError(f"the ramp runs took different steps: {sorted(steps)}")
 
     seen = {name: [value for key, value in found if key == "signature_uv"] for name, found in signatures.items()}
     if any(len(values) != 1 for values in seen.values()):
@@ -163,7 +156,7 @@ def main():
 
     record = folder / comp_ramp_post.RECORD
     record.write_text(join_records([folder / f"ramp{index}" / PART for index in range(len(ramp_runs))],
-                                   period=7.8125e-6))
+                                   period=point["period_s"]))
     for name, value, error in comp_ramp_post.figures(*comp_ramp_post.read_record(record, vdd)):
         print(f"{name} = {comp_ramp_post.printed(value, error)}")
     print("comp_ramp: sigma_est_mv is an estimate from .noise over 1/(2 t_int), injected in the ramp runs")
@@ -173,7 +166,7 @@ def main():
     print(f"offset_fresh_mv = {1e3 * fresh:.6g}")
     print(f"offset_after0_mv = {1e3 * after0:.6g}")
     print(f"offset_after1_mv = {1e3 * after1:.6g}")
-    print(f"step_mv = {1e3 * 10 * sigma / 50:.6g}")
+    print(f"step_mv = {1e3 * steps.pop():.6g}")
     print(f"passes = {passes}")
     print(f"ramp_runs = {len(ramp_runs)}")
     print(f"mismatch_sample = {int(mismatch)}")
@@ -183,5 +176,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, RampRunError, comp_ramp_post.RecordError, comp_ramp_post.ramp_noise.RampError) as error:
+    except (KeyError, OSError, RampRunError, CharacterisationError, comp_ramp_post.RecordError, comp_ramp_post.ramp_noise.RampError) as error:
         sys.exit(f"comp_ramp: {type(error).__name__}: {error}")
