@@ -13,7 +13,7 @@ SUBSHEETS := $(wildcard xschem/*.sch xschem/*.sym)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists seq layout picture figures test rules logic flow signoff crossings model-sweep model-spectrum clean
+.PHONY: all netlists seq layout picture figures test rules logic flow signoff crossings pd-start model-sweep model-spectrum clean
 
 all: netlists seq layout
 
@@ -99,6 +99,19 @@ crossings: all
 	  for log in run command; do cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/$$log.log build/crossings/$$bench.$$corner.$$log.log 2>/dev/null; done; \
 	  grep -E '^row |^Not a sign-off' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# The whole-circuit decks' power-down start (benches/pd_start.sp, committed): the power-down operating
+# point of benches/pd_op.sp at the three sign-off corners, outside CI, then the nodesets written from it
+PD_CORNERS := tt_1v20_27c ss_1v08_0c ff_1v32_70c
+
+pd-start: all
+	@for corner in $(PD_CORNERS); do \
+	  signoff sim benches/pd_start.toml pd_op --corner $$corner > build/pd_op.$$corner.log 2>&1 \
+	    || { tail -5 build/pd_op.$$corner.log; exit 1; }; \
+	  mkdir -p build/pd_start/$$corner; \
+	  cp build/signoff/pd_start.sim.pd_op/spec/pd_op/$$corner/pd_op.raw build/pd_start/$$corner/; \
+	done
+	$(PYTHON) -m pewmod.pd_start write build/pd_start > benches/pd_start.sp.tmp && mv benches/pd_start.sp.tmp benches/pd_start.sp
 
 # The model's datasheet curves, on the parameter set that a model_sndr run characterised at the worst
 # corner (RUNS as for figures)

@@ -12,12 +12,16 @@ viint1 vdd vddint1 0
 viint2 vdd vddint2 0
 vicomp vdd vddcomp 0
 
-* reference, common mode and input, each through 1 kOhm; input at zero
+* The power-down start shared by every whole-circuit deck (pewmod/whole_circuit.py): at t = 0 the reference
+* and the inputs sit at VCM with PD high and CLK low, and the operating point converges from the
+* nodesets alone; the reference steps out to VCM +- 0.3 V over 1 to 2 us, before the power-down window.
+* Each source feeds its pin through 1 kOhm; the input stays at zero.
+.include pd_start.sp
 vcm_s vcm_s 0 {vdd/2}
 rvcm vcm_s vcm 1k
-vrefp_s refp_s 0 {vdd/2 + 0.3}
+vrefp_s refp_s 0 pwl(0 {vdd/2} 1u {vdd/2} 2u {vdd/2 + 0.3})
 rrefp refp_s refp 1k
-vrefn_s refn_s 0 {vdd/2 - 0.3}
+vrefn_s refn_s 0 pwl(0 {vdd/2} 1u {vdd/2} 2u {vdd/2 - 0.3})
 rrefn refn_s refn 1k
 vinp_s inp_s 0 {vdd/2}
 rinp inp_s inp 1k
@@ -30,15 +34,22 @@ rclk clk_s clk 1k
 vpd pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 rpd pd_s pd 1k
 
+* the macro's blocks with a supply pin each, one level down as in the macro (xdut.xs), so that the
+* nodesets of the power-down start name the same nets as in the other whole-circuit decks
+.subckt wake_dut VDDBIAS VDDSEQ VDDCLK VDDINT1 VDDINT2 VDDCOMP VSS CLK PD INP INN REFP REFN VCM BS READY
++ IB1OUT IB1IN IB2OUT IB2IN
+xs VDDBIAS VDDSEQ VDDCLK VDDINT1 VDDINT2 VDDCOMP VSS CLK PD INP INN REFP REFN VCM BS READY
++ IB1OUT IB1IN IB2OUT IB2IN pewmod_blocks
+.ends wake_dut
 xdut vddbias vddseq vddclk vddint1 vddint2 vddcomp 0 clk pd inp inn refp refn vcm bs ready
-+ ib1out ib1in ib2out ib2in pewmod_blocks
++ ib1out ib1in ib2out ib2in wake_dut
 vib1 ib1out ib1in 0
 vib2 ib2out ib2in 0
 cbs bs 0 20f
 cready ready 0 20f
 
-.save v(vdd) v(pd) v(clk) v(bs) v(ready) v(xdut.bok) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-.save v(xdut.rst) v(xdut.rstb) vpd#branch
+.save v(vdd) v(pd) v(clk) v(bs) v(ready) v(xdut.xs.bok) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.save v(xdut.xs.rst) v(xdut.xs.rstb) vpd#branch
 .save vdd#branch vibias#branch viseq#branch viclk#branch viint1#branch viint2#branch vicomp#branch
 .save vib1#branch vib2#branch vrefp_s#branch vrefn_s#branch vcm_s#branch vinp_s#branch vinn_s#branch
 
@@ -52,7 +63,7 @@ run
 rusage trantime tranpoints
 
 * the wake-up record for the datasheet's waveform
-wrdata wake_record.txt v(pd) v(xdut.bok) v(xdut.rst) v(ready) v(bs) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) vdd#branch
+wrdata wake_record.txt v(pd) v(xdut.xs.bok) v(xdut.xs.rst) v(ready) v(bs) v(xdut.xs.v1p)-v(xdut.xs.v1n) v(xdut.xs.v2p)-v(xdut.xs.v2n) vdd#branch
 let tclk = 7.8125e-6
 meas tran vdd_v find v(vdd) at=1e-6
 let half = vdd_v / 2
@@ -73,14 +84,14 @@ meas tran ipd_vcm avg vcm_s#branch from=$&w0 to=$&w1
 meas tran ipd_inp avg vinp_s#branch from=$&w0 to=$&w1
 meas tran ipd_pdpin avg vpd#branch from=$&w0 to=$&w1
 * the reset lines in power-down
-meas tran rst_pd_min min v(xdut.rst) from=$&w0 to=$&w1
-meas tran rstb_pd_max max v(xdut.rstb) from=$&w0 to=$&w1
+meas tran rst_pd_min min v(xdut.xs.rst) from=$&w0 to=$&w1
+meas tran rstb_pd_max max v(xdut.xs.rstb) from=$&w0 to=$&w1
 meas tran bs_pd max v(bs) from=1e-6 to=20e-6
 meas tran ready_pd max v(ready) from=1e-6 to=20e-6
 
 * wake-up: PD release to READY, and the worst clock phase from BOK
 meas tran t_pd when v(pd)=half fall=1
-meas tran t_bok when v(xdut.bok)=half rise=1
+meas tran t_bok when v(xdut.xs.bok)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 let wakeup = t_ready - t_pd
 let wakeup_worst = t_bok - t_pd + 7 * tclk
@@ -97,10 +108,10 @@ meas tran ib2_ready avg vib2#branch from=$&a0 to=$&a1
 meas tran ib2_final avg vib2#branch from=$&b0 to=$&b1
 let c0 = t_ready + tclk / 4
 let c1 = t_end + tclk / 4
-let cm1 = v(xdut.v1p) + v(xdut.v1n)
-let cm2 = v(xdut.v2p) + v(xdut.v2n)
-let v1 = v(xdut.v1p) - v(xdut.v1n)
-let v2 = v(xdut.v2p) - v(xdut.v2n)
+let cm1 = v(xdut.xs.v1p) + v(xdut.xs.v1n)
+let cm2 = v(xdut.xs.v2p) + v(xdut.xs.v2n)
+let v1 = v(xdut.xs.v1p) - v(xdut.xs.v1n)
+let v2 = v(xdut.xs.v2p) - v(xdut.xs.v2n)
 meas tran cm1_ready find cm1 at=$&c0
 meas tran cm1_final find cm1 at=$&c1
 meas tran cm2_ready find cm2 at=$&c0
@@ -198,13 +209,20 @@ let x = 1e3 * max(abs(v2_max), abs(v2_min))
 echo "v2_spike_mv = $&x"
 
 * second case: the supply ramps from zero with PD already low; READY must stay low until the
-* counted wake-up from BOK has ended
+* counted wake-up from BOK has ended. The power-up reset's test, so it keeps its own start: every
+* source but the supply and PD at its level from t = 0, the supply from 0 V
 set vdd_s = "$&vdd_v"
 set half_s = "$&half"
+let x = vdd_v / 2 + 0.3
+set refp_s = "$&x"
+let x = vdd_v / 2 - 0.3
+set refn_s = "$&x"
+alter @vrefp_s[pwl] = [ 0 $refp_s 1 $refp_s ]
+alter @vrefn_s[pwl] = [ 0 $refn_s 1 $refn_s ]
 alter @vdd[pwl] = [ 0 0 20e-6 $vdd_s ]
 alter @vpd[pwl] = [ 0 0 1 0 ]
 tran 100n 130e-6
-meas tran r_bok when v(xdut.bok)=$half_s rise=1
+meas tran r_bok when v(xdut.xs.bok)=$half_s rise=1
 let early_end = r_bok + 4.5 * 7.8125e-6
 meas tran r_early max v(ready) from=1e-9 to=$&early_end
 meas tran r_ready when v(ready)=$half_s rise=1

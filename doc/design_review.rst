@@ -3,7 +3,9 @@ Design review
 
 The plan of PEWMOD was reviewed twice by reading it against the specification: once before any design
 work (cases R1 to R7) and once more later (cases C1 to C4); the first landing was then reviewed on its
-netlists, decks and logs (D1 to D8), and the work order for the corners (E1 to E3). Each case below held
+netlists, decks and logs (D1 to D8), and the work order for the corners (E1 to E3); the corners, layout
+and model landings were reviewed on their runs (F1 to F9) and the work orders drafted from them (G1 to
+G5). Cases marked "not done yet" are open: their fix and test are the review's, and no run covers them. Each case below held
 for the plan or the landing as it was written. The table gives the failing case, its severity, what the design does about it, and the test or run
 that covers it. Results and the runs that produced them are kept in the review record ("Review
 record").
@@ -166,3 +168,89 @@ record").
        their standard errors printed; comp_ramp has its own 60 minutes and runs its passes in up to five
        ngspice runs side by side, each with its own noise seed.
      - The README's time table from the CI run.
+   * - F1
+     - Power-down current over its limit at ff (112.0 nA); the six reset flops are 74 of the sequencer's 86 nA.
+     - Binding (power-down current)
+     - Not done yet: fewer kit flops or a header that runs (open, pd_current).
+     - wake at three corners with pd_current met with 20% margin at ff (not run yet).
+   * - F2
+     - The benches simulate Yosys's mapping of the sequencer, not the netlist the stock flow builds (nine more buffers).
+     - Binding (power-down current)
+     - Not done yet (open, seq-flow-netlist).
+     - wake's power-down breakdown on the flow's netlist (not run yet).
+   * - F3
+     - Integrator bias legs of minimum length: OTA1's loop unity-gain frequency spreads from 243 to 864 kHz over the samples.
+     - Binding (agreement, SNDR)
+     - Not done yet: long, larger-area bias legs.
+     - The characterisation's OTA current, unity-gain frequency and slew on the five samples (not run yet).
+   * - F4
+     - CMC and VBP pumped above VDD at every release.
+     - Binding (reliability, wake-up)
+     - Not done yet (open, integ-release).
+     - wake printing the peak of CMC and VBP after the release at three corners (not run yet).
+   * - F5
+     - comparator runs stop inside clkgen, whose outputs the bench leaves open.
+     - Binding (comparator rows)
+     - Not done yet (open: the comparator rows and the comparator fault).
+     - comp_ramp at three corners and five samples (not run yet).
+   * - F6
+     - integ1's own configuration measures nothing.
+     - Process (layout sign-off)
+     - Not done yet: the row stays pending until bias, clkgen, integ2 and comp are drawn (open, integ1:spec:ota1_pm).
+     - signoff run of integ1.toml once those cells are drawn.
+   * - F7
+     - CI on a clean clone ran past its limits: agree's tt case had not finished after its 60 minutes
+       (eight agree runs, sixteen ngspice cases on eight cores), SIGNOFF FAIL after 111 of 120 minutes;
+       a whole-circuit clock costs 10.2 s of CPU and 760 time points.
+     - Process (CI time)
+     - Measured on a 31-clock whole-circuit deck: device evaluation is 86% of the CPU, and 85% of the
+       accepted points fall in the 60 ns after each CLK edge. Every looser step control tried, on the
+       whole run or on the converting clocks alone, and KLU too, stopped a run or let a sequencer flop
+       fall into its other state, so none is used; sign-off runs seven runs at a time. The 75-minute aim
+       and the half time limits are not met (open, ci-speed).
+     - The trials in the design failures; the README's time table, with CPU and points a clock for
+       wake, mod_sine and each agree case, from the clean-clone CI run.
+   * - F8
+     - Standard errors at four passes overstate their confidence.
+     - Process (comparator figures)
+     - Not done yet.
+     - The estimator's tests (not written yet).
+   * - F9
+     - The whole circuit's operating point depends on its stimulus: at ss_1v08_0c a DC input that no
+       bench uses found no operating point.
+     - Binding (function, agreement)
+     - Every whole-circuit deck but wake's supply-ramp case starts in power-down with the reference and
+       inputs at VCM, the stimulus after t = 0, and converges directly from the nodesets of
+       benches/pd_start.sp; each run prints op_direct = 1 or fails.
+     - tests/test_pd_start.py (the same sources at t = 0 in every deck, the nodesets, the log check);
+       agree's deck at twelve input levels at ss_1v08_0c, before and after (design failures); op_direct
+       in wake, mod_sine and agree in the CI run.
+   * - G1
+     - One power-down start for every deck would remove the power-up reset test.
+     - Binding (wake-up)
+     - wake's supply-ramp case is unchanged: the supply ramps from 0 V with PD low; its operating point
+       at 0 V supply now comes from ngspice's transient fallback, with the figures of before.
+     - wake's ramp_ready_us and ramp_ready_early_mv at three corners in the CI run; the four starts
+       compared at tt (design failures).
+   * - G2
+     - A loosened solver setting in [spice] reaches every bench.
+     - Process (sign-off setting)
+     - [spice] is unchanged, and no deck sets an option of its own: the looser trials, set in agree's
+       deck alone, failed (F7).
+     - tests/test_pd_start.py (no option card or command in a whole-circuit deck); the trials against the
+       sign-off setting at three corners and five samples (design failures).
+   * - G3
+     - Fewer flops cannot reach 80 nA on the flow's netlist.
+     - Binding (power-down current)
+     - Not done yet (folded into the power-down work order).
+     - wake at ff on the flow's netlist (not run yet).
+   * - G4
+     - The power-down order changes every netlist without the CI bound.
+     - Process (CI time)
+     - Not done yet (folded into the power-down work order).
+     - CI under 75 minutes with the tight-setting comparison on the final netlist (not run yet).
+   * - G5
+     - A 5% mismatch bar read from five samples.
+     - Process (mismatch rows)
+     - Not done yet.
+     - The sigma predicted from device areas against the samples' spread (not run yet).

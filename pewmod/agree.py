@@ -4,7 +4,12 @@ Runs the two polarities as two ngspice processes side by side, each on the run's
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and meanwhile characterises the same cells for the model. For each
 polarity it prints dc_err_pct_fs, the triangular-weighted mean of the first 128 decisions after READY
 against the triangular-weighted input sampled at the same edges, and agree_pct_fs, the same weighted mean
-on transistors against the model's.
+on transistors against the model's; then READY's clock, and the CPU time and time points a clock.
+
+Each case starts from the power-down operating point that every whole-circuit deck shares
+(pewmod/whole_circuit.py) and runs at the sign-off setting throughout: a looser step control after READY
+was tried and let a sequencer flop fall into its other state (design failures). A case whose READY
+falls again fails.
 """
 
 import json
@@ -14,12 +19,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pewmod import bitstream, characterise, model, waveform
+from pewmod import bitstream, characterise, model, waveform, whole_circuit
 from pewmod.mod_sine_post import COLUMNS, decisions
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"pos": 0.4, "neg": -0.4}
 MODEL_SEED = 1
+CLOCK_PERIOD = 7.8125e-6
+CONVERTING_CLOCKS = 130
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* PEWMOD agree, {name}: DC at {level:+.1f} of full scale
@@ -28,15 +35,18 @@ DECK = """* PEWMOD agree, {name}: DC at {level:+.1f} of full scale
 .include "{top}"
 .param tclk=7.8125u tpd=10u level={level} tstop={{tpd + 100u + 134*tclk}}
 vdd vdd 0 {{vdd}}
+* the power-down start shared by every whole-circuit deck (pewmod/whole_circuit.py): reference and inputs at
+* VCM at t = 0, stepped out to their levels over 1 to 2 us while PD is high
+.include "{nodesets}"
 vcm_s vcm_s 0 {{vdd/2}}
 rvcm vcm_s vcm 1k
-vrefp_s refp_s 0 {{vdd/2 + 0.3}}
+vrefp_s refp_s 0 pwl(0 {{vdd/2}} 1u {{vdd/2}} 2u {{vdd/2 + 0.3}})
 rrefp refp_s refp 1k
-vrefn_s refn_s 0 {{vdd/2 - 0.3}}
+vrefn_s refn_s 0 pwl(0 {{vdd/2}} 1u {{vdd/2}} 2u {{vdd/2 - 0.3}})
 rrefn refn_s refn 1k
-vinp_s inp_s 0 {{vdd/2 + level*0.3}}
+vinp_s inp_s 0 pwl(0 {{vdd/2}} 1u {{vdd/2}} 2u {{vdd/2 + level*0.3}})
 rinp inp_s inp 1k
-vinn_s inn_s 0 {{vdd/2 - level*0.3}}
+vinn_s inn_s 0 pwl(0 {{vdd/2}} 1u {{vdd/2}} 2u {{vdd/2 - level*0.3}})
 rinn inn_s inn 1k
 vclk clk_s 0 pulse(0 {{vdd}} {{tclk/4}} 2n 2n {{tclk/2 - 2n}} {{tclk}})
 rclk clk_s clk 1k
@@ -54,10 +64,13 @@ cready ready 0 20f
 .control
 stop when v(ready) > $&half_v
 run
+* READY has risen: the cost so far, then the converting clocks
+rusage trantime tranpoints
 delete all
-let t_end = time[length(time) - 1] + 130 * tclk_v
+let t_end = time[length(time) - 1] + {converting_clocks} * tclk_v
 stop when time > $&t_end
 resume
+rusage trantime tranpoints
 wrdata {name}.txt v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
 .endc
 .end
@@ -69,13 +82,15 @@ def write_decks(folder, header, netlist):
     for name, level in LEVELS.items():
         path = folder / f"agree_{name}.sp"
         path.write_text(DECK.format(name=name, level=level, header=header, netlist=netlist,
-                                    top=ROOT / "spice" / "pewmod.spice"))
+                                    top=ROOT / "spice" / "pewmod.spice", nodesets=whole_circuit.NODESETS,
+                                    converting_clocks=CONVERTING_CLOCKS))
         decks[name] = path
     return decks
 
 
 def start(folder, decks):
-    return {name: subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=open(folder / f"agree_{name}.log", "w"),
+    # line-buffered, as signoff runs ngspice, so that the operating point's notes come before its solution
+    return {name: subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=open(folder / f"agree_{name}.log", "w"),
                                    stderr=subprocess.STDOUT) for name, path in decks.items()}
 
 
@@ -86,6 +101,8 @@ def finish(folder, running):
         if code != 0 or ERRORS.search(text):
             found = ERRORS.search(text)
             raise RuntimeError(f"ngspice failed on the {name} case (exit {code}): {found[0] if found else 'see its log'}")
+        if not whole_circuit.direct(text):
+            raise RuntimeError(f"the {name} case's power-down operating point did not converge directly")
 
 
 def model_half(folder):
@@ -98,13 +115,31 @@ def model_half(folder):
 
 
 def figure(folder, name, vdd):
+    """(weighted bits, weighted input, READY's rise) of one case; a READY that falls again is an error."""
     record = waveform.read_wrdata(folder / f"{name}.txt", COLUMNS)
-    bits, inputs, _, _ = decisions(record, vdd)
+    bits, inputs, _, ready = decisions(record, vdd)
     if len(bits) < bitstream.WINDOW:
         raise ValueError(f"only {len(bits)} decisions after READY in the {name} case")
+    falls = waveform.crossings(*record["ready"], vdd / 2, rising=False)
+    if len(falls[falls > ready]):
+        raise ValueError(f"READY fell at {falls[falls > ready][0] * 1e6:.3f} us in the {name} case, after rising")
     transistor = bitstream.weighted_mean(bits)
     applied = bitstream.weighted_mean(inputs)
-    return transistor, applied
+    return transistor, applied, ready
+
+
+def cost(folder, name):
+    """(CPU s, points) a clock over the whole case and over its converting clocks, from its log."""
+    text = (folder / f"agree_{name}.log").read_text(errors="replace")
+    record = waveform.read_wrdata(folder / f"{name}.txt", COLUMNS)
+    end = record["ready"][0][-1]
+    cpu = [float(x) for x in re.findall(r"(?m)^Transient analysis time = (\S+)", text)]
+    points = [int(x) for x in re.findall(r"(?m)^Transient timepoints = (\d+)", text)]
+    if len(cpu) != 2 or len(points) != 2:
+        raise ValueError(f"the {name} case's log holds {len(cpu)} transient times, not one at READY and one at the end")
+    whole = whole_circuit.cost(text, end)
+    converting = ((cpu[1] - cpu[0]) / CONVERTING_CLOCKS, (points[1] - points[0]) / CONVERTING_CLOCKS)
+    return whole, converting
 
 
 def main():
@@ -121,8 +156,10 @@ def main():
     finish(folder, running)
 
     print("\n".join(characterise.report(params)))
+    print("op_direct = 1")
     for name in LEVELS:
-        transistor, applied = figure(folder, name, vdd)
+        transistor, applied, ready = figure(folder, name, vdd)
+        (cpu, points), (cpu_converting, points_converting) = cost(folder, name)
         error = 100.0 * abs(transistor - applied)
         agreement = 100.0 * abs(transistor - modelled[name])
         print(f"weighted_bits_{name} = {transistor:.5f}")
@@ -132,6 +169,12 @@ def main():
         print(f"dc_err_pct_fs = {error:.4f}")
         print(f"agree_{name}_pct_fs = {agreement:.4f}")
         print(f"agree_pct_fs = {agreement:.4f}")
+        # the CLK rising edge that READY follows, counted from the first at tclk/4 (0 = first)
+        print(f"ready_clock_edge_{name} = {(ready - CLOCK_PERIOD / 4) / CLOCK_PERIOD:.3f}")
+        print(f"cpu_s_per_clock_{name} = {cpu:.3f}")
+        print(f"points_per_clock_{name} = {points:.0f}")
+        print(f"cpu_s_per_converting_clock_{name} = {cpu_converting:.3f}")
+        print(f"points_per_converting_clock_{name} = {points_converting:.0f}")
 
 
 if __name__ == "__main__":

@@ -6,13 +6,12 @@ sampling edges) and their instantaneous spikes during the charge transfers.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pewmod import bitstream, waveform
+from pewmod import bitstream, waveform, whole_circuit
 
 COLUMNS = ["p1d", "inp", "inn", "bs", "ready", "v1p", "v1n", "v2p", "v2n"]
 FULL_SCALE = 0.6
@@ -49,6 +48,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = waveform.read_wrdata(folder / "mod_sine.txt", COLUMNS)
     bits, inputs, edges, ready = decisions(record, vdd)
+    falls = waveform.crossings(*record["ready"], vdd / 2, rising=False)
+    if len(falls[falls > ready]):
+        raise ValueError(f"READY fell at {falls[falls > ready][0] * 1e6:.3f} us, after rising")
     error = bitstream.track_error_pct_fs(bits, inputs)
     (v1_peak, v2_peak), (v1_spike, v2_spike) = peaks_mv(record, edges, ready)
     print(f"decisions = {len(bits)}")
@@ -57,16 +59,17 @@ def main():
     print(f"v2_peak_mv = {v2_peak:.1f}")
     print(f"v1_spike_mv = {v1_spike:.1f}")
     print(f"v2_spike_mv = {v2_spike:.1f}")
-    log = folder / "run.log"
-    if log.is_file():
-        seconds = re.findall(r"Transient analysis time = (\S+)", log.read_text(errors="replace"))
-        if seconds:
-            clocks = record["ready"][0][-1] / CLOCK_PERIOD
-            print(f"cpu_s_per_clock = {float(seconds[-1]) / clocks:.3f}")
+    text = (folder / "run.log").read_text(errors="replace")
+    if not whole_circuit.direct(text):
+        raise ValueError("the power-down operating point did not converge directly (see run.log)")
+    print("op_direct = 1")
+    cpu, points = whole_circuit.cost(text, record["ready"][0][-1])
+    print(f"cpu_s_per_clock = {cpu:.3f}")
+    print(f"points_per_clock = {points:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, ValueError) as error:
+    except (KeyError, OSError, ValueError) as error:
         sys.exit(f"mod_sine post: {error}")

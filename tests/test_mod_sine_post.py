@@ -52,12 +52,34 @@ def run_post(folder):
                           capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(__file__)))
 
 
+LOG = """Circuit: * mod_sine
+Initial Transient Solution
+--------------------------
+Transient analysis time = 30.0
+Transient timepoints = 7000
+"""
+
+
 def test_post_prints_the_figure(tmp_path):
     write_record(tmp_path / "mod_sine.txt")
+    (tmp_path / "run.log").write_text(LOG)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     figure = float(done.stdout.split("track_err_pct_fs = ")[1].split()[0])
     assert 0.05 < figure < 0.3
+    assert "op_direct = 1" in done.stdout
+    assert "points_per_clock = " in done.stdout
+
+
+def test_post_fails_without_a_direct_start(tmp_path):
+    write_record(tmp_path / "mod_sine.txt")
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\n" + LOG)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_post_fails_without_the_log(tmp_path):
+    write_record(tmp_path / "mod_sine.txt")
+    assert run_post(tmp_path).returncode != 0
 
 
 def test_missing_record_fails(tmp_path):

@@ -459,3 +459,95 @@ and comp_ramp at ff run to their ends (agree's runs held the slots for 53 minute
 started at 65.8 minutes, ran alone for its last 15. The benches hold an estimated 490 CPU-minutes (from the logged CPU times and the per-clock cost), 61 minutes
 of the eight cores before any fault, so the 75-minute aim needs a cheaper whole-circuit clock, which
 none of the trials gave.
+
+## Whole-circuit operating point depended on the stimulus (F9)
+Before (2026-12-26, scratch copies of agree's deck at ss_1v08_0c with the sign-off setting, the input
+at -0.9, -0.7, -0.5, -0.4, -0.3, -0.1, +0.1, +0.3, +0.4, +0.5, +0.7 and +0.9 of full scale, each run
+through READY): every one of the twelve operating points was found by dynamic gmin stepping after the
+first Newton iteration failed, and the twelve were twelve different solutions (the initial transient
+solution differs between every pair). Eleven reached READY at 64.46 us; the -0.5 FS case stopped in
+power-down at 22.57 us ('timestep too small', trouble reported on node vcm), at BOK's edge. The review's
+case, one level of ten with no operating point at all, was not met among these twelve.
+Cause: the reference and the input were at their final levels at t = 0, so every level made its own
+operating-point problem, and the first Newton iteration from zero on 555 PSP devices, which the kit's
+compiled model does not limit, went to NaN on every node (`set ngdebug`, the power-down point alone).
+Fix: every whole-circuit deck but wake's supply-ramp case starts with the supply up, PD high, CLK low,
+and the reference, VCM and both inputs at VCM; the reference and a DC input step out to their levels
+over 1 to 2 us, and mod_sine's tone starts at VCM at 2 us (phase 0, so its record now runs over the
+sine's rising slope and its peak). With that alone the twelve levels gave one and the same operating
+point, still by gmin stepping. The nodesets of benches/pd_start.sp (169 named nets that rest within 3%
+of VDD of VSS, VCM or VDD at the three corners, written from benches/pd_op.sp by `make pd-start`) let
+the first Newton iteration converge: directly at tt_1v20_27c, ss_1v08_0c, ff_1v32_70c, on the five
+mismatch samples at tt and at the six crossings (operating points alone, scratch decks), equal to the
+gmin-stepped point within 81 uV. Smaller sets did not: the nets at VSS alone failed at ss 1.32 V 0 C,
+the logic's nets alone failed at ss and ff, nodesets at fixed 1.2 V levels failed at ff (ngspice reads
+{vdd} in a nodeset, so the levels follow the supply).
+After (the committed agree deck at the same twelve levels at ss_1v08_0c, through READY): twelve direct
+operating points, all the same; eleven reach READY at 64.46 us, and the +0.1 FS case stops at 22.58 us
+at BOK's edge, where the -0.5 FS case stopped before. That stop is the sequencer's release under the
+kit model's unlimited Newton steps (see "Whole-circuit stops" above); which level draws it moves with
+any change of the trajectory, and the benches' own levels pass it at every sign-off corner.
+
+## The supply-ramp case with the power-down nodesets (G1)
+wake's second case ramps VDD from 0 V with PD low and the other sources at their levels from t = 0, as
+before. Its operating point, at a supply of 0 V, was found by dynamic gmin stepping; with the power-down
+nodesets in the netlist (they apply to every operating point of a deck, and ngspice has no way to drop
+them for one analysis) gmin and source stepping fail there and ngspice's transient fallback finds it,
+which signoff notes. Side by side at tt (scratch decks of the second case alone): READY rose at
+56.6425 us in all four starts tried (as before without nodesets, ngspice's fallback, `uic`, and an
+explicit optran), and the highest READY level before the counted wake-up read 25.70, 25.69, 11.78 and
+9.95 mV (the last two start from the nodeset levels, which `uic` and optran load as initial voltages).
+Kept: the case as it is, with ngspice's own fallback, which gives the figures of before.
+
+## CI time: where a whole-circuit clock goes (F7)
+Measured on a 31-clock copy of agree's deck at tt_1v20_27c (+0.4 FS, the power-down start, six to
+eight runs side by side on 8 cores, 2026-12-26; scratch decks): 22,466 time points, 16,066 accepted and
+6,400 rejected on truncation error (itl4 = 20 changed nothing), 3.5 Newton iterations a point, 297 s of
+transient CPU, of which device evaluation ("load") 256 s, factor 25 s, solve 6 s. The circuit holds 555
+PSP devices, each with three internal nodes, so the matrix has about 2,000 rows; a Newton iteration
+costs 3.3 ms, 5.9 us a device. Of the 542 accepted points a clock, about 230 fall in the 60 ns after
+each CLK edge (the CLK edge, clkgen's first stage and the sequencer's clock in the first 3 ns, the
+first non-overlap delay at 15 to 22 ns, the second delay, the rising phase and the comparator's
+decision at 33 to 42 ns, then the integrators settling at about a point a nanosecond), and the rest are
+the 100 ns step cap between edges (about 1.2 points per 122 ns). The same deck alone on the machine took
+272 s, 10% less than side by side.
+Trials on that deck (CPU against the sign-off setting in the same batch; READY at 64.455 us unless
+said):
+- reltol 1e-3 in the deck: 0.48 of the CPU, but READY rose at 33.2 us, one clock after BOK: a flop fell
+  into its other state (D1 again).
+- step cap 200 ns: READY at 41.0 us, the same failure.
+- reltol 3e-4: 0.81; trtol 20: 0.80 (0.72 with KLU); trtol 14: 0.89; trapezoidal integration: 0.84;
+  abstol 1e-10: 0.95; trtol 20 with reltol 3e-4: 0.59; the same with KLU: 0.57, and with the nodeset
+  start that run stopped at 181.7 us ('timestep too small'); trtol 30 with reltol 3e-4 and KLU: 0.45 at
+  tt and ff, and a stop at ss at 72.3 us.
+- KLU alone: 0.88, the same 22,474 points; its operating point now converges directly from the nodesets
+  at the three corners and five samples (it had failed from the old start).
+Since every loosening moved the points at the edges, where the sequencer and the comparator switch,
+the looser settings were then tried on the 130 converting clocks only (an `option` line after READY in
+agree's deck, which ngspice honours on `resume`), on full agree cases at +-0.4 FS against the sign-off
+setting at the three corners (the sign-off setting: every case ran, dc_err 0.1079 / 0.1052 at tt,
+0.0718 / 0.0209 at ss, 0.1066 / 0.1094 %FS at ff, as in the CI run of c35b0c8; 30 CPU-minutes a case
+side by side):
+- trtol 20: 0.74 to 0.80 of the CPU, figures within 0.01 %FS, and the ss +0.4 case stopped at 306.7 us.
+- trtol 20 with reltol 3e-4: 0.49 to 0.62, all six cases ran with the same flop edges and dc_err within
+  0.03 %FS of the sign-off setting; then on the five mismatch samples at tt, sample 2's -0.4 case stopped
+  at 689.5 us and sample 3's -0.4 case lost its sequencer: at the CLK rise at 80.08 us the first flop's
+  master latch went from 0 to 0.89 V within one 0.9 ns step across the clock edge, its output fell, and
+  the zero ran down the shift register until READY fell at 119.1 us.
+- trtol 30 with reltol 3e-4 and KLU: two ss cases stopped (572.3 and 736.4 us) and the tt +0.4 case read
+  2.55 %FS of DC error against 0.108.
+- KLU alone, the sign-off setting otherwise: the figures of every case that ran equal the sparse
+  solver's to their printed digits (dc_err 0.1079 / 0.1052 at tt, 0.0209 at ss -0.4, 0.1066 / 0.1094 at
+  ff; READY and every flop on the same clock edge; wake at tt 3.94043 against 3.94039 uW, the same
+  wake-up, BOK and common mode), at 0.80 to 0.86 of the CPU, but the ss +0.4 case stopped at 197.3 us.
+Every stop in these trials came 32 to 45 ns after a CLK rise, at the rising phase and the comparator's
+decision, and the flop fell at the CLK edge itself: the nodes whose Newton steps the kit's model leaves
+unlimited take larger steps there under any looser control, and any change of the trajectory, even the
+linear solver's rounding, redraws which case meets such a step. Not kept: every setting and KLU; the
+whole-circuit decks run at the sign-off setting with ngspice's sparse solver, on which all six corner
+cases ran. Kept: sign-off runs seven runs at a time instead of eight (`signoff run -j 7` in .ci/run),
+which a processor-sharing model of the queue (scratch script) put at about the same total with agree's
+longest run about 5 minutes shorter, since fewer agree cases share the cores at once. The cheaper
+whole-circuit clock that the 75-minute aim needs has to come from the circuit's stop-prone nodes (the
+comparator and clkgen, the sequencer's flops), which this work order leaves as they are (open,
+ci-speed).
