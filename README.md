@@ -200,6 +200,12 @@ outside CI (logs in build/crossings/):
 
     make crossings
 
+Write the whole-circuit decks' power-down start again (benches/pd_start.sp, committed) after a change of
+the netlist, outside CI: benches/pd_op.sp's power-down operating point at the three corners, then the
+nodesets of every named net that rests at VSS, VCM or VDD there (pewmod/pd_start.py):
+
+    make pd-start
+
 `signoff` is a tool this project needs: it is installed on the design machines and is not part of this
 repository. Its last line decides. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the list of open items in signoff/pending, and the design is not signed off.
@@ -254,9 +260,9 @@ of 2^16 decisions takes 6 to 9 s of one core, and the characterisation before it
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | model/ | the real-number model of the modulator and its testbench, for Icarus |
 | layout/ | the Magic script that draws integ1 on the kit's device generators, and its picture script |
-| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; logic/, the sequencer's Icarus bench and its two DUT wrappers; characterise/, the characterisation's own short decks |
+| benches/ | ngspice decks behind the specification's rows; crossings.toml, the crossings configuration; pd_start.sp, the whole-circuit decks' power-down nodesets (generated), with pd_op.sp and pd_start.toml that make them; logic/, the sequencer's Icarus bench and its two DUT wrappers; characterise/, the characterisation's own short decks |
 | flow/ | the sequencer's configuration for the stock OpenROAD flow, its constraints, timing and check scripts |
-| pewmod/ | Python: ramp noise estimator, bench post scripts, the drivers of comp_ramp and agree (ngspice runs side by side), sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
+| pewmod/ | Python: ramp noise estimator, bench post scripts, the whole-circuit runs' start check and cost (whole_circuit.py) and the nodesets' generator (pd_start.py), the drivers of comp_ramp and agree (ngspice runs side by side), sequencer netlister, layout rule script, the sequencer's bench and flow drivers, characterisation, the model's driver and spectra |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted faults) |
 | signoff/ | sign-off configurations (pewmod, integ1), the locked limits and the list of open items |
 | doc/ | datasheet, design review, review record, design failures, crossings record, the plots |

@@ -29,7 +29,10 @@ StrongARM comparator with an SR latch, and a beta-multiplier with an rppd resist
 | READY | output | low in power-down and during the wake-up |
 
 The whole-circuit runs drive CLK, PD, the input, the reference and VCM through 1 kOhm, with 2 ns edges
-on CLK and PD, and load BS and READY with 20 fF.
+on CLK and PD, and load BS and READY with 20 fF. Each starts in power-down with the supply up and
+the reference and both inputs at VCM, from an operating point found directly (benches/pd_start.sp); the
+reference and the input reach their levels within 2 us, while PD is still high, and the sine of the
+track-error run starts at VCM at 2 us.
 
 ## Operating conditions
 

@@ -547,7 +547,13 @@ linear solver's rounding, redraws which case meets such a step. Not kept: every 
 whole-circuit decks run at the sign-off setting with ngspice's sparse solver, on which all six corner
 cases ran. Kept: sign-off runs seven runs at a time instead of eight (`signoff run -j 7` in .ci/run),
 which a processor-sharing model of the queue (scratch script) put at about the same total with agree's
-longest run about 5 minutes shorter, since fewer agree cases share the cores at once. The cheaper
+longest run about 5 minutes shorter, since fewer agree cases share the cores at once. More runs than cores
+cost no throughput: the same 8-clock deck run 1, 4, 8 and 16 at a time on this machine took 96, 112, 124
+and 254 s of wall time, 60, 205, 370 and 360 time points a second in all (ngspice's "analysis time" grows
+with the sharing, so the CPU figures of runs side by side are wall times of a shared core). A whole-circuit
+time point costs about 22 ms of a core here at full load, so agree's sixteen cases of about 105,000
+points hold the eight cores for about 76 minutes at the sign-off setting; the CI runs on a clean clone of
+c35b0c8 (94 and 108 minutes) ran on machines about 1.5 to 2 times faster than this one on this day. The cheaper
 whole-circuit clock that the 75-minute aim needs has to come from the circuit's stop-prone nodes (the
 comparator and clkgen, the sequencer's flops), which this work order leaves as they are (open,
 ci-speed).
