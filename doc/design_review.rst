@@ -206,7 +206,7 @@ record").
      - Measured on a 31-clock whole-circuit deck: device evaluation is 86% of the CPU, and 85% of the
        accepted points fall in the 60 ns after each CLK edge. Every looser step control tried, on the
        whole run or on the converting clocks alone, and KLU too, stopped a run or let a sequencer flop
-       fall into its other state, so none is used; sign-off runs seven runs at a time. The 75-minute aim
+       fall into its other state, so none is used; sign-off runs five runs at a time. The 75-minute aim
        and the half time limits are not met (open, ci-speed).
      - The trials in the design failures; the README's time table, with CPU and points a clock for
        wake, mod_sine and each agree case, from the clean-clone CI run.

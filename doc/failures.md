@@ -545,9 +545,13 @@ decision, and the flop fell at the CLK edge itself: the nodes whose Newton steps
 unlimited take larger steps there under any looser control, and any change of the trajectory, even the
 linear solver's rounding, redraws which case meets such a step. Not kept: every setting and KLU; the
 whole-circuit decks run at the sign-off setting with ngspice's sparse solver, on which all six corner
-cases ran. Kept: sign-off runs seven runs at a time instead of eight (`signoff run -j 7` in .ci/run),
-which a processor-sharing model of the queue (scratch script) put at about the same total with agree's
-longest run about 5 minutes shorter, since fewer agree cases share the cores at once. More runs than cores
+cases ran. Kept: sign-off runs five runs at a time instead of eight (`signoff run -j 5` in .ci/run). A
+processor-sharing model of the queue (scratch script, CPU figures of the CI run of c35b0c8) put agree's
+longest run at 25 minutes instead of 40 on that run's machine, and at 40 instead of over 60 on a machine
+like this one, for 3 to 4 more minutes in all: with eight runs at once, eight agree runs hold sixteen
+cases on eight cores and each takes twice its own time, which is how the review's run went past agree's
+60 minutes. Seven at a time was tried first in a clean-clone CI run here, ended by hand after 20
+minutes, when its agree runs (fourteen cases on eight cores) were on course for about 60. More runs than cores
 cost no throughput: the same 8-clock deck run 1, 4, 8 and 16 at a time on this machine took 96, 112, 124
 and 254 s of wall time, 60, 205, 370 and 360 time points a second in all (ngspice's "analysis time" grows
 with the sharing, so the CPU figures of runs side by side are wall times of a shared core). A whole-circuit
