@@ -545,7 +545,7 @@ decision, and the flop fell at the CLK edge itself: the nodes whose Newton steps
 unlimited take larger steps there under any looser control, and any change of the trajectory, even the
 linear solver's rounding, redraws which case meets such a step. Not kept: every setting and KLU; the
 whole-circuit decks run at the sign-off setting with ngspice's sparse solver, on which all six corner
-cases ran. Kept: sign-off runs five runs at a time instead of eight (`signoff run -j 5` in .ci/run). A
+cases ran. Tried: sign-off five runs at a time instead of eight (`signoff run -j 5` in .ci/run). A
 processor-sharing model of the queue (scratch script, CPU figures of the CI run of c35b0c8) put agree's
 longest run at 25 minutes instead of 40 on that run's machine, and at 40 instead of over 60 on a machine
 like this one, for 3 to 4 more minutes in all: with eight runs at once, eight agree runs hold sixteen
@@ -561,3 +561,29 @@ c35b0c8 (94 and 108 minutes) ran on machines about 1.5 to 2 times faster than th
 whole-circuit clock that the 75-minute aim needs has to come from the circuit's stop-prone nodes (the
 comparator and clkgen, the sequencer's flops), which this work order leaves as they are (open,
 ci-speed).
+
+## CI time: five runs at a time went past the 120 minutes
+The landing CI run of cb77270 (sign-off five runs at a time, the whole-circuit decks from the power-down
+start) did not finish within its 120 minutes: the pewmod sign-off's spec check alone took 6,543 s (109
+minutes) before the planted faults, against 85.7 minutes for the benches of c35b0c8 at eight at a time
+(its printed record; every agree run finished within its 60 minutes there). Cause: with five slots the
+long single-thread runs that sign-off starts after agree (wake at three corners, mod_sine) began later
+and ran with cores idle, which the processor-sharing model of the previous note did not show. Fix:
+signoff's default, one run a core, as in the CI runs of c35b0c8 that landed (94 and 108 minutes); the
+review's run of 7e838b7 at that setting had agree's tt run over its 60 minutes, so both limits bind on a
+slower machine and the aim stays open (ci-speed).
+
+Where the points of a converting clock go, measured again on agree's deck at tt_1v20_27c (+0.4 FS, the
+power-down start, READY then 12 converting clocks, alone on the machine, 2026-12-26; scratch deck): 225 s
+of transient CPU, 107 s of it the 8.2 clocks to READY (5,780 points) and 118 s the 12 converting clocks
+(9,036 points, 753 a clock, of which about 525 accepted). Accepted points a clock, counted from each CLK
+edge (rise + fall): 0 to 3 ns, the CLK ramp with clkgen's input gate and the sequencer's clock gate, 99;
+3 to 10 ns, the falling phase's buffers, 64; 10 to 25 ns, the first delay cell's output and DP/DN, 66;
+25 to 50 ns, the second delay cell, the rising phase, CKC, the comparator's decision and the
+integrators' charge transfer, 172 (steps of 50 to 100 ps from 34 to 41 ns); 50 ns to 1 us, 59; the rest
+of each half clock at the 100 ns step cap, 65. So about four fifths of a clock's points sit in clkgen's
+chain of events and the comparator's decision after each edge, the same chain that comp_ramp simulates
+on its own (about 1 s a clock with 82 devices).
+Tried: the sequencer's clock stopped once READY is high (its gate fed with EN and not READY, two kit
+cells, scratch top level): 14,245 time points against 14,816 (0.96) and the same CPU, since the flops'
+clock buffers switch within the CLK ramp that clkgen's input gate already resolves. Not kept.
