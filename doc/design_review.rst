@@ -206,10 +206,16 @@ record").
      - Measured on a 31-clock whole-circuit deck: device evaluation is 86% of the CPU, and 85% of the
        accepted points fall in the 60 ns after each CLK edge. Every looser step control tried, on the
        whole run or on the converting clocks alone, and KLU too, stopped a run or let a sequencer flop
-       fall into its other state, so none is used; sign-off runs five runs at a time. The 75-minute aim
-       and the half time limits are not met (open, ci-speed).
+       fall into its other state, so none is used. Five runs at a time kept agree's runs within their
+       60 minutes but took the landing's CI run of cb77270 past its 120 (the spec check alone 109
+       minutes), so sign-off runs one run a core again. integ1's extraction with its parallel fingers
+       merged cost 0.85 of the CPU but is not the same circuit to the kit's model (OTA1's unity-gain
+       frequency 0.9% higher), and is not kept. The 75-minute aim and the half time limits are not met
+       (open, ci-speed).
      - The trials in the design failures; the README's time table, with CPU and points a clock for
-       wake, mod_sine and each agree case, from the clean-clone CI run.
+       wake and mod_sine from the clean-clone CI run of 675818b (134 minutes on this machine, exit 1:
+       agree's eight runs stopped at their 60-minute limit), and for agree's tt case from a scratch
+       copy alone on the machine and a run by hand.
    * - F8
      - Standard errors at four passes overstate their confidence.
      - Process (comparator figures)
@@ -223,15 +229,18 @@ record").
        inputs at VCM, the stimulus after t = 0, and converges directly from the nodesets of
        benches/pd_start.sp; each run prints op_direct = 1 or fails.
      - tests/test_pd_start.py (the same sources at t = 0 in every deck, the nodesets, the log check);
-       agree's deck at twelve input levels at ss_1v08_0c, before and after (design failures); op_direct
-       in wake, mod_sine and agree in the CI run.
+       agree's deck at twelve input levels at ss_1v08_0c, before and after (design failures). CI run of
+       675818b: op_direct = 1 in wake at three corners and in mod_sine; all sixteen agree cases
+       converged directly (their logs, read with the project's check) and reached READY before sign-off
+       stopped them at their time limit.
    * - G1
      - One power-down start for every deck would remove the power-up reset test.
      - Binding (wake-up)
      - wake's supply-ramp case is unchanged: the supply ramps from 0 V with PD low; its operating point
        at 0 V supply now comes from ngspice's transient fallback, with the figures of before.
-     - wake's ramp_ready_us and ramp_ready_early_mv at three corners in the CI run; the four starts
-       compared at tt (design failures).
+     - wake's ramp_ready_us and ramp_ready_early_mv at three corners in the CI run of 675818b (56.64,
+       64.46 and 48.83 us; 25.69, 34.63 and 36.21 mV at tt, ss and ff); the four starts compared at tt
+       (design failures).
    * - G2
      - A loosened solver setting in [spice] reaches every bench.
      - Process (sign-off setting)

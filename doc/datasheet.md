@@ -53,8 +53,12 @@ best-case resistors and capacitors).
 Each figure names its source: "model" is the real-number model on the parameters characterised from the
 transistors at that corner, "transistors" the whole circuit in ngspice with integ1 from its drawn and
 extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads.
-The runs are the CI run on a clean clone of 2026-12-26 (commit c35b0c8), with 5 fF and 1 TOhm on every
-node of the transistor netlists. "stopped" marks a run that ngspice ended with 'timestep too small' (see
+The runs are the CI run on a clean clone of commit 675818b (2026-12-26), with 5 fF and 1 TOhm on every
+node of the transistor netlists and every whole-circuit run started from one power-down operating point;
+the DC-error and model-agreement rows are from the CI run on a clean clone of c35b0c8 (2026-12-26), since
+agree's runs in the later run were stopped at their 60-minute limit on a slower machine (at the three
+corners the DC error with the power-down start reads the same to its printed digits, runs by hand of
+2026-12-26). "stopped" marks a run that ngspice ended with 'timestep too small' (see
 the design failures); such a row is open.
 
 | parameter | limit | source | tt | ss | ff | status |
@@ -62,13 +66,13 @@ the design failures); such a row is open.
 | SNDR, -3 dBFS, 119 Hz, 500 Hz band | >= 72 dB | model | 80.5 dB | 80.7 dB | 79.6 dB | met |
 | DC error at +0.4 / -0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | 0.108 / 0.105 %FS | 0.072 / 0.021 %FS | 0.107 / 0.109 %FS | met |
 | agreement with the model at +0.4 / -0.4 FS | <= 2 %FS | transistors and model | 0.000 / 0.096 %FS | 0.000 / 0.048 %FS | 0.048 / 0.048 %FS | met |
-| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.069 %FS | | | met (tt only) |
+| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.097 %FS | | | met (tt only) |
 | agreement with the model, five mismatch samples at tt | <= 2 %FS | transistors and model | 0.000 to 0.337 %FS | | | met |
 | supply power while converting | <= 8 uW (tt) | transistors | 3.94 uW | 2.49 uW | 6.67 uW | met |
-| power-down current, CLK running | <= 100 nA (ff) | transistors | 4.70 nA | 0.79 nA | 112.0 nA | missed at ff |
+| power-down current, CLK running | <= 100 nA (ff) | transistors | 4.77 nA | 0.80 nA | 112.1 nA | missed at ff |
 | wake-up, measured / worst clock phase | <= 100 us | transistors | 52.3 / 63.7 us | 52.3 / 67.3 us | 52.3 / 61.1 us | met |
 | bias at READY against final | <= 2 % | transistors | 0.000 % | 0.001 % | 0.000 % | met |
-| output common mode at READY against final | <= 10 mV | transistors | 0.77 mV | 6.50 mV | 1.61 mV | met |
+| output common mode at READY against final | <= 10 mV | transistors | 0.77 mV | 6.43 mV | 1.61 mV | met |
 | OTA1 DC gain, extracted integ1 | >= 60 dB | transistors | 69.5 dB | 69.0 dB | 69.2 dB | met |
 | first integrator phase margin, extracted integ1 | >= 55 deg | transistors | 87.0 deg | 92.0 deg | 86.2 deg | met |
 | comparator sigma rise / fall (.noise estimate, ramp method) | <= 2 mV | transistors | 0.182 / 0.172 mV | stopped | 0.212 / 0.217 mV | open at ss |
@@ -78,7 +82,7 @@ the design failures); such a row is open.
 | sequencer routing, antenna and placement violations | 0 | flow | 0 | | | met |
 
 Stretch rows: the model's SNDR reaches 80 dB at tt and ss (80.5 and 80.7 dB) and misses it at ff by
-0.4 dB (79.6 dB); the power-down current at tt is 4.70 nA against the 10 nA stretch row.
+0.4 dB (79.6 dB); the power-down current at tt is 4.77 nA against the 10 nA stretch row.
 
 On five mismatch samples at tt the DC error stays within 0.443 %FS and the transistors agree with the
 model within 0.337 %FS (same CI run). The comparator's sigma is 0.153 to 0.224 mV with a shift of at

@@ -587,3 +587,17 @@ on its own (about 1 s a clock with 82 devices).
 Tried: the sequencer's clock stopped once READY is high (its gate fed with EN and not READY, two kit
 cells, scratch top level): 14,245 time points against 14,816 (0.96) and the same CPU, since the flops'
 clock buffers switch within the CLK ramp that clkgen's input gate already resolves. Not kept.
+Tried: integ1's extraction with its parallel fingers merged, as signoff allows for a project's own
+extracted netlist (`extracted = "path"` on the cell; a scratch script on `signoff extract`'s netlist: 145
+MOS instances to 69, each group of fingers on the same four nets and of one width made one instance
+with the summed width, ng and the summed junction areas, and the ten dummies with all four terminals on
+one rail dropped; wiring capacitors as extracted). On agree's 20-clock tt deck, side by side with the
+finger-by-finger extraction under the CI run's load: 0.85 of the CPU (280 s against 330 s), 14,882 time
+points against 14,816, READY at the same 64.455 us and the same eleven decisions with v1 and v2 equal to
+0.1 mV. But the two netlists are not the same circuit to the kit's model: one 12-finger tail device
+against its twelve fingers gives the same DC current (to 2e-8) and 0.8% less gate-drain capacitance,
+and ota1_loop at tt read a unity-gain frequency of 572.2 kHz against 567.1 and pm_deg 87.25 against
+86.96 (`signoff sim` of both, 2026-12-26). A saving of 15% does not bring agree's sixteen cases within
+their time limit on this machine (below), while any change of the whole-circuit netlist redraws the
+instants where the kit model's Newton steps stop runs, on which every whole-circuit run of the last CI
+run finished. Not kept.

@@ -36,7 +36,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 | F4: CMC and VBP pumped above VDD at the release | wake printing their peaks at three corners | not done yet (open, integ-release) | |
 | F5: comparator runs stop inside clkgen | comp_ramp at three corners and five samples | not done yet (open: the comparator rows and fault) | |
 | F6: integ1's own configuration measures nothing | signoff run of integ1.toml once its bench's cells are drawn | not done yet (open, integ1:spec:ota1_pm) | |
-| F7: CI fails on a clean clone; the whole-circuit clock got dearer | a 31-clock whole-circuit deck at tt with rusage, side by side; option trials on it; the looser settings on agree's converting clocks against the sign-off setting at three corners and five samples; KLU at three corners; a queue model; the same deck 1 to 16 at a time | device evaluation is 86% of the CPU; 85% of the accepted points fall in the 60 ns after each CLK edge, 28% of the time points are rejected on truncation error; every looser setting and KLU stopped a run or lost a sequencer flop (reltol 1e-3 and a 200 ns cap: READY one clock after BOK; trtol 20 with reltol 3e-4 after READY: a stop on sample 2 and a flop lost at a CLK edge on sample 3; KLU: a stop at ss), so none is used; sign-off runs five runs at a time. A whole-circuit point costs about 22 ms of a core here, so agree alone holds the eight cores for about 76 minutes: the 75-minute aim and the half limits are not met (open, ci-speed) | trial runs (scratch decks), 2026-12-26 |
+| F7: CI fails on a clean clone; the whole-circuit clock got dearer | a 31-clock whole-circuit deck at tt with rusage, side by side; option trials on it; the looser settings on agree's converting clocks against the sign-off setting at three corners and five samples; KLU at three corners; a queue model; the same deck 1 to 16 at a time | device evaluation is 86% of the CPU; 85% of the accepted points fall in the 60 ns after each CLK edge, 28% of the time points are rejected on truncation error; every looser setting and KLU stopped a run or lost a sequencer flop (reltol 1e-3 and a 200 ns cap: READY one clock after BOK; trtol 20 with reltol 3e-4 after READY: a stop on sample 2 and a flop lost at a CLK edge on sample 3; KLU: a stop at ss), so none is used; five runs at a time took the landing's CI run of cb77270 past its 120 minutes (spec check 109 minutes), so sign-off runs one run a core again; integ1's extraction with merged fingers: 0.85 of the CPU, OTA1's unity-gain frequency 0.9% higher, not kept. A whole-circuit point costs about 22 ms of a core here, so agree alone holds the eight cores for about 76 minutes: the 75-minute aim and the half limits are not met (open, ci-speed) | trial runs (scratch decks), 2026-12-26; clean-clone CI run of 675818b on this machine, 134 minutes, exit 1 (agree's eight runs stopped at their 60-minute limit) |
 | F8: standard errors at four passes overstate their confidence | the estimator's tests | not done yet | |
 | F9: the whole circuit's operating point depends on its stimulus | tests/test_pd_start.py; agree's deck at twelve input levels at ss_1v08_0c before and after; the power-down point at three corners, five samples and six crossings; op_direct printed by wake, mod_sine and agree | before: twelve different operating points, each by gmin stepping, one case stopped at BOK's edge (-0.5 FS); after: one operating point, found directly from the nodesets at every corner, sample and crossing and equal to the gmin-stepped one within 81 uV; eleven levels reach READY at 64.46 us and one (+0.1 FS) stops at BOK's edge; op_direct = 1 in wake and mod_sine at tt (`signoff sim`) and in every agree case run | scratch decks and `signoff sim`, 2026-12-26 |
 | G1: one power-down start would remove the power-up reset test | wake's supply-ramp case, unchanged; four starts of it compared at tt | READY rises at 56.6425 us in every start; the highest READY level before the count ends reads 25.69 mV with ngspice's fallback against 25.70 mV before the nodesets (`signoff sim` of wake at tt: ramp_ready_early_mv 25.69, ramp_ready_us 56.64) | `signoff sim` of wake, scratch decks, 2026-12-26 |
