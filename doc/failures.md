@@ -568,10 +568,16 @@ start) did not finish within its 120 minutes: the pewmod sign-off's spec check a
 minutes) before the planted faults, against 85.7 minutes for the benches of c35b0c8 at eight at a time
 (its printed record; every agree run finished within its 60 minutes there). Cause: with five slots the
 long single-thread runs that sign-off starts after agree (wake at three corners, mod_sine) began later
-and ran with cores idle, which the processor-sharing model of the previous note did not show. Fix:
-signoff's default, one run a core, as in the CI runs of c35b0c8 that landed (94 and 108 minutes); the
-review's run of 7e838b7 at that setting had agree's tt run over its 60 minutes, so both limits bind on a
-slower machine and the aim stays open (ci-speed).
+and ran with cores idle, which the processor-sharing model of the previous note did not show. Change:
+signoff's default, one run a core, as in the CI runs of c35b0c8 (94 and 108 minutes); the review's run
+of 7e838b7 at that setting had agree's tt run over its 60 minutes, so both limits bind on a slower
+machine and the aim stays open (ci-speed).
+Result here: the clean-clone CI run of 675818b at one run a core on this machine (2026-12-26, empty
+HOME) took 134 minutes and exited 1. Sign-off stopped all eight agree runs at their 60-minute limit,
+each case at about 27 CPU-minutes (ps at 59 minutes) and short of its end, so model_agreement,
+model_agreement_mismatch and function_corners gave no value; mod_sine, started at 87.4 minutes after
+comp_ramp's eight runs, ran alone for its last 30. Not fixed: on this machine no setting of the queue
+fits agree's sixteen cases into their limit and the whole run into 120 minutes (open, ci-speed).
 
 Where the points of a converting clock go, measured again on agree's deck at tt_1v20_27c (+0.4 FS, the
 power-down start, READY then 12 converting clocks, alone on the machine, 2026-12-26; scratch deck): 225 s
@@ -598,6 +604,6 @@ points against 14,816, READY at the same 64.455 us and the same eleven decisions
 against its twelve fingers gives the same DC current (to 2e-8) and 0.8% less gate-drain capacitance,
 and ota1_loop at tt read a unity-gain frequency of 572.2 kHz against 567.1 and pm_deg 87.25 against
 86.96 (`signoff sim` of both, 2026-12-26). A saving of 15% does not bring agree's sixteen cases within
-their time limit on this machine (below), while any change of the whole-circuit netlist redraws the
+their time limit on this machine (the CI run of 675818b above), while any change of the whole-circuit netlist redraws the
 instants where the kit model's Newton steps stop runs, on which every whole-circuit run of the last CI
 run finished. Not kept.
