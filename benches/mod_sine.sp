@@ -34,14 +34,19 @@ rclk clk_s clk 1k
 vpd pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 rpd pd_s pd 1k
 
+* the step control of the converting clocks: breakpoints over each CLK edge's events from tloose
+.include converting_steps.sp
+
 xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
 cbs bs 0 20f
 cready ready 0 20f
 
-.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n) v(loose)
 
-* Steps of at most 100 ns: with longer steps or reltol=1e-3, whole-circuit runs stopped with
-* 'timestep too small' at a clock edge, or a sequencer flop fell into its other state (design failures).
+* Steps of at most 100 ns: with longer steps or reltol=1e-3 from the start, whole-circuit runs stopped
+* with 'timestep too small' at a clock edge, or a sequencer flop fell into its other state (design
+* failures). The sign-off setting holds through READY and up to tloose; from there reltol 1e-3 and
+* trtol 20, with the step held short over each CLK edge's events by benches/converting_steps.sp.
 
 .tran 100n {tstop}
 
@@ -50,6 +55,12 @@ stop when v(ready) > $&half_v
 run
 delete all
 let t_end = time[length(time) - 1] + 136 * tclk_v
+if v(loose)[length(time) - 1] < 0.5
+  stop when v(loose) > 0.5
+  resume
+  delete all
+end
+option reltol=1e-3 trtol=20
 stop when time > $&t_end
 resume
 rusage trantime tranpoints

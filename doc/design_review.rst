@@ -244,10 +244,15 @@ record").
    * - G2
      - A loosened solver setting in [spice] reaches every bench.
      - Process (sign-off setting)
-     - [spice] is unchanged, and no deck sets an option of its own: the looser trials, set in agree's
-       deck alone, failed (F7).
-     - tests/test_pd_start.py (no option card or command in a whole-circuit deck); the trials against the
-       sign-off setting at three corners and five samples (design failures).
+     - [spice] is unchanged and reaches every bench. The one option a deck sets is the looser step
+       control of the converting clocks in agree's decks and mod_sine (reltol 1e-3, trtol 20, from the
+       15th CLK rise, after READY), with breakpoints every 3 ns over the 60 ns after each CLK edge
+       (benches/converting_steps.sp); wake, the loop benches, comp_ramp and bias_start run at the
+       sign-off setting throughout (F7).
+     - tests/test_pd_start.py (no option card in any deck; the one option command only in those decks,
+       after READY and tloose; the breakpoint sources touch no net of the macro and cover each edge);
+       agree's sixteen cases and mod_sine at the looser control against the sign-off setting
+       (design failures, "CI time: the converting clocks at a looser step control").
    * - G3
      - Fewer flops cannot reach 80 nA on the flow's netlist.
      - Binding (power-down current)

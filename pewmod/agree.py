@@ -7,9 +7,11 @@ against the triangular-weighted input sampled at the same edges, and agree_pct_f
 on transistors against the model's; then READY's clock, and the CPU time and time points a clock.
 
 Each case starts from the power-down operating point that every whole-circuit deck shares
-(pewmod/whole_circuit.py) and runs at the sign-off setting throughout: a looser step control after READY
-was tried and let a sequencer flop fall into its other state (design failures). A case whose READY
-falls again fails.
+(pewmod/whole_circuit.py) and runs at the sign-off setting through READY and up to the 15th CLK rise
+(111.3 us); from there it runs at reltol 1e-3 and trtol 20, with the time step held short over the 60 ns
+after each CLK edge by the breakpoints of benches/converting_steps.sp. The looser control alone stopped
+runs and, before READY, let a sequencer flop fall into its other state (design failures). A case whose
+READY falls again fails.
 """
 
 import json
@@ -27,6 +29,9 @@ LEVELS = {"pos": 0.4, "neg": -0.4}
 MODEL_SEED = 1
 CLOCK_PERIOD = 7.8125e-6
 CONVERTING_CLOCKS = 130
+# the step control of the converting clocks, from the CLK edge tloose of benches/converting_steps.sp
+STEPS = ROOT / "benches" / "converting_steps.sp"
+LOOSE = "reltol=1e-3 trtol=20"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* PEWMOD agree, {name}: DC at {level:+.1f} of full scale
@@ -55,11 +60,13 @@ rpd pd_s pd 1k
 xdut vdd 0 clk pd inp inn refp refn vcm bs ready pewmod
 cbs bs 0 20f
 cready ready 0 20f
-.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n)
+.save v(xdut.xs.p1d) v(inp) v(inn) v(bs) v(ready) v(xdut.xs.v1p) v(xdut.xs.v1n) v(xdut.xs.v2p) v(xdut.xs.v2n) v(loose)
 .csparam half_v={{vdd/2}}
 .csparam tclk_v={{tclk}}
 * tstop bounds a wake-up of up to 100 us; the run ends 130 clocks after READY, two past the last of the
 * 128 decisions that are weighed
+* the step control of the converting clocks: breakpoints over each CLK edge's events from tloose
+.include "{steps}"
 .tran 100n {{tstop}}
 .control
 stop when v(ready) > $&half_v
@@ -68,6 +75,13 @@ run
 rusage trantime tranpoints
 delete all
 let t_end = time[length(time) - 1] + {converting_clocks} * tclk_v
+* from tloose on (after READY at every corner), the looser step control with the breakpoint windows
+if v(loose)[length(time) - 1] < 0.5
+  stop when v(loose) > 0.5
+  resume
+  delete all
+end
+option {loose}
 stop when time > $&t_end
 resume
 rusage trantime tranpoints
@@ -83,7 +97,7 @@ def write_decks(folder, header, netlist):
         path = folder / f"agree_{name}.sp"
         path.write_text(DECK.format(name=name, level=level, header=header, netlist=netlist,
                                     top=ROOT / "spice" / "pewmod.spice", nodesets=whole_circuit.NODESETS,
-                                    converting_clocks=CONVERTING_CLOCKS))
+                                    converting_clocks=CONVERTING_CLOCKS, steps=STEPS, loose=LOOSE))
         decks[name] = path
     return decks
 

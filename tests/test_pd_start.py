@@ -94,7 +94,8 @@ def whole_circuit_decks():
         decks[f"agree_{name}"] = agree.DECK.format(name=name, level=level, header="header.spice",
                                                    netlist="cells.spice", top="pewmod.spice",
                                                    nodesets=whole_circuit.NODESETS,
-                                                   converting_clocks=agree.CONVERTING_CLOCKS)
+                                                   converting_clocks=agree.CONVERTING_CLOCKS,
+                                                   steps=agree.STEPS, loose=agree.LOOSE)
     return decks
 
 
@@ -201,10 +202,75 @@ def test_check_fails_on_a_stepped_start_or_a_missing_file(tmp_path):
     assert run_check(tmp_path).returncode != 0
 
 
+STEPS = ROOT / "benches" / "converting_steps.sp"
+LOOSE = "reltol=1e-3 trtol=20"
+# the decks whose converting clocks run at the looser control from tloose; wake stays at the sign-off setting
+LOOSENED = {"mod_sine", "agree_pos", "agree_neg"}
+
+
 @pytest.mark.parametrize("name", sorted(whole_circuit_decks()))
-def test_no_deck_loosens_the_sign_off_setting(name):
-    """Options come from signoff's [spice] alone: no .option card and no option command in a deck."""
+def test_options_come_from_sign_off_but_for_the_converting_clocks(name):
+    """No .option card in a deck; the one option command is the looser control of the converting clocks,
+    set after the stop at tloose, in the decks that include the breakpoint windows."""
     text = whole_circuit_decks()[name]
     assert not re.search(r"(?im)^\.options?\b", control_free(text))
     control = re.search(r"(?ims)^\.control\b(.*?)^\.endc\b", text)[1]
-    assert not re.search(r"(?im)^\s*option\s", control)
+    commands = re.findall(r"(?im)^\s*option\s+(.*?)\s*$", control)
+    included = [Path(path).name for path in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)]
+    if name not in LOOSENED:
+        assert not commands and "converting_steps.sp" not in included
+        return
+    assert commands == [LOOSE] and agree.LOOSE == LOOSE
+    assert included.count("converting_steps.sp") == 1
+    # READY first, then tloose (unless READY came later), then the option, then the converting clocks
+    order = [control.index(mark) for mark in ("stop when v(ready)", "stop when v(loose) > 0.5", "option ",
+                                                 "stop when time > $&t_end")]
+    assert order == sorted(order)
+    assert re.search(r"(?m)^\.save\b.*\bv\(loose\)", text)
+
+
+def test_converting_steps_touch_nothing_of_the_macro():
+    text = STEPS.read_text()
+    assert not re.search(r"(?im)^\.options?\b", control_free(text))
+    found, _ = sources(".param tclk=7.8125u\n" + text, 1.2)
+    assert set(found) == {"vstep0", "vstep1", "vstep2", "vstep3", "vstep4", "vloose"}
+    assert all(value == 0 for value, _ in found.values())
+    nets = {}
+    for line in control_free(text).split("\n"):
+        words = line.split()
+        if words[0].lower().startswith(("v", "r")):
+            assert words[2] == "0", line
+            nets.setdefault(words[1].lower(), []).append(words[0].lower()[0])
+    # each net is one source into one resistor, and no deck or the macro names it
+    assert all(sorted(kinds) == ["r", "v"] for kinds in nets.values())
+    macro = (ROOT / "spice" / "pewmod.spice").read_text().lower()
+    for net in nets:
+        assert not re.search(rf"\b{net}\b", macro)
+        for name, deck in whole_circuit_decks().items():
+            netlist = control_free(deck).lower()
+            mentions = re.findall(rf"(?m)^(?!\.save).*\b{net}\b.*$", netlist)
+            assert not mentions, f"{name} connects {net}: {mentions}"
+
+
+@pytest.mark.parametrize("name", sorted(LOOSENED))
+def test_converting_steps_cover_each_clock_edge_after_the_latest_wake_up(name):
+    """Corners at most 3 ns apart over the 57 ns after every CLK edge from tloose, and tloose after the
+    specification's longest wake-up (100 us from PD's fall), on a CLK rise."""
+    deck = whole_circuit_decks()[name]
+    steps = STEPS.read_text()
+    # the include's parameters evaluated with the deck's own
+    _, scope = sources(deck + "\n" + steps, 1.2)
+    tclk, tloose = scope["tclk"], scope["tloose"]
+    assert tloose > scope["tpd"] + 100e-6
+    assert ((tloose - tclk / 4) / tclk) == pytest.approx(round((tloose - tclk / 4) / tclk), abs=1e-9)
+    corners = []
+    for line in control_free(steps).split("\n"):
+        shape = re.search(r"(?i)pulse\s*\((.*)\)", line)
+        if shape:
+            args = [number(word, scope) for word in re.findall(r"\{[^}]*\}|[^\s{}]+", shape[1])]
+            _, _, delay, rise, width, fall, period = args
+            assert period == pytest.approx(tclk / 2)
+            corners += [delay - tloose + offset for offset in (0, rise, rise + width, rise + width + fall)]
+    corners = sorted(corners)
+    assert corners[0] == pytest.approx(0, abs=1e-15) and corners[-1] >= 57e-9 - 1e-15
+    assert max(b - a for a, b in zip(corners, corners[1:])) <= 3e-9 + 1e-15

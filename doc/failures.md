@@ -607,3 +607,63 @@ and ota1_loop at tt read a unity-gain frequency of 572.2 kHz against 567.1 and p
 their time limit on this machine (the CI run of 675818b above), while any change of the whole-circuit netlist redraws the
 instants where the kit model's Newton steps stop runs, on which every whole-circuit run of the last CI
 run finished. Not kept.
+
+## CI time: a looser step control once READY is high, with the sequencer's clock stopped
+Tried (2026-12-27, scratch copies; nothing of it committed): the sequencer's clock stopped once READY is
+high (a nor2_1 of PD and READY into the and2_1 clock gate at the top level, the model's clock gated the
+same way, a nodeset for the new net from `make pd-start`; the tests and the logic bench passed on it),
+and reltol 3e-4 with trtol 20 set in agree's and mod_sine's decks once READY is high. On mod_sine's deck at
+tt_1v20_27c to READY and 10 converting clocks, four runs side by side: the sign-off setting 201.6 s of
+transient CPU and 7,925 points; with the clock gate 179.4 s (0.89); the looser control with the gate 108.9 s
+(0.54), without it 109.0 s; up to READY the four runs took the same points. On agree's whole cases
+(`signoff sim` with `--out` folders, the loose setting and the gate, at the three corners and the five
+mismatch samples at tt, side by side with the sign-off setting at tt): READY on the same clock as at the
+sign-off setting, about 325 points a converting clock against about 753, and dc_err at ff 0.0824 / 0.0928,
+at tt 0.1021 / 0.1082, on sample 5 0.0990 / 0.1032 %FS; but mismatch sample 3 stopped in both polarities
+('timestep too small', trouble with node vcm), -0.4 FS at 126.984 us and +0.4 FS at 705.109 us, each about
+31 ns after a CLK rise. Cause, found with a copy of the kit's PSP103 source that prints any terminal
+voltage beyond 2.5 V or not a number (compiled with openvaf into a scratch folder and loaded in place of
+the kit's; not kept): the 5 ns step that the looser control took from 126.984 us spans PH1's rise and what
+follows it; in its first Newton iteration clkgen's first delay cell's inner node went to -2.1 V, P1DB to
+-1.4 V, the second delay cell's inner node to -4.2 V and the comparator's tail to +3 V, and within the same
+time point the comparator's NAND3 latch nodes reached 1e3 to 1e4 V and the fourth delay cell 1e6 V, then
+not a number, from which every shorter retry started. At the sign-off setting the steps there are about a
+third as long. The ss case, samples 1, 2 and 4 had not ended when the session ended. Not kept: the looser
+control (two of sixteen cases stopped), and the gate alone (0.89 of the CPU does not bring agree within its
+limit, and its gate adds about 1 nA at ff to the power-down current that misses its row).
+
+## CI time: the converting clocks at a looser step control
+The looser control of the notes above stopped runs where one long step spanned a clock edge's chain of
+events. Tried next (2026-12-27, scratch decks on `signoff sim`'s netlists and headers, 8 to 9 runs side
+by side): the same decks with reltol 1e-3 and trtol 20 set once the converting clocks run, and five
+0 V pulse sources on nets of their own whose corners fall every 3 ns over the 60 ns after each CLK edge.
+ngspice restarts at first order after every breakpoint with at most a tenth of the gap to the next, so
+the step over clkgen's chain, the comparator's decision and the start of each charge transfer stays at
+most 1.59 ns, while between the edges it grows to the 100 ns cap. On agree's tt +0.4 FS deck, READY then
+12 converting clocks: 3,827 time points and 53 s of CPU against 9,036 points and 132 s at the sign-off
+setting (0.40); with reltol 3e-4 and trtol 20, 5,242 points and 77 s; the looser control without the
+breakpoints 4,173 points and 77 s and one of the eleven held v2 values, 0.02 mV from zero, decided the
+other way; the breakpoints at the sign-off setting 9,757 points and 134 s; trapezoidal integration at the
+sign-off setting 6,650 points and 101 s. With the breakpoints and reltol 1e-3, the held v1 and v2 at the
+eleven decisions matched the sign-off setting's within 0.02 mV and every decision was the same.
+ngspice's `stop when time > T` followed by `resume` ended each run at once ('timestep too small', a step
+of 1.25e-19 s, in all six decks tried), so the decks stop on a 0 V to 1 V step of one more source
+(benches/converting_steps.sp) and set the option there, 200 ns before the 15th CLK rise (111.3 us), after
+READY in every deck whose wake-up meets the specification.
+Validation on agree's whole cases (130 converting clocks, the three corners and the five mismatch samples
+at tt, both polarities; the sign-off setting's figures are the runs of "CI time: where a whole-circuit
+clock goes" at the corners and new runs of the samples on the same decks): all sixteen cases ran to their
+end, including both of sample 3 where the looser control alone had stopped; READY on the same clock edge
+(7 at ff, 8 elsewhere) and never falling; 51,052 to 52,170 time points a case against 102,656 to 104,892 (0.49),
+and 776 to 823 s of CPU against 1,600 to 1,639 s side by side (0.49). dc_err in %FS, looser control
+against the sign-off setting, +0.4 / -0.4 FS: tt 0.1054 / 0.0221 against 0.1079 / 0.1052; ss 0.0832 /
+0.0317 against 0.0718 / 0.0209; ff 0.0405 / 0.1066 against 0.1066 / 0.1094; sample 1 0.1487 / 0.0682
+against 0.1662 / 0.0676; sample 2 0.4406 / 0.4608 against 0.4430 / 0.4402; sample 3 0.0080 / 0.0422
+against 0.0564 / 0.0428; sample 4 0.0407 / 0.0253 against 0.0303 / 0.0323; sample 5 0.0025 / 0.0344
+against 0.0032 / 0.0481. The largest difference, 0.083 %FS at tt -0.4 FS, is within the 0.1 %FS that the
+work order allows, and of the size by which one decision more or less near a zero crossing of v2 moves
+the weighted mean. mod_sine at tt with the same control (`signoff sim`, 2026-12-27): track_err 0.0929
+%FS against 0.097, v1 peak 213.7 mV against 213.6, v2 peak 175.5 against 172.4, 371 points a clock over
+the whole run against 754. Kept: the looser control with the breakpoints in agree's decks and mod_sine
+from the 15th CLK rise; wake, whose figures are read before READY and over its few converting clocks,
+and every other bench keep the sign-off setting throughout.

@@ -40,7 +40,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 | F8: standard errors at four passes overstate their confidence | the estimator's tests | not done yet | |
 | F9: the whole circuit's operating point depends on its stimulus | tests/test_pd_start.py; agree's deck at twelve input levels at ss_1v08_0c before and after; the power-down point at three corners, five samples and six crossings; op_direct printed by wake, mod_sine and agree | before: twelve different operating points, each by gmin stepping, one case stopped at BOK's edge (-0.5 FS); after: one operating point, found directly from the nodesets at every corner, sample and crossing and equal to the gmin-stepped one within 81 uV; eleven levels reach READY at 64.46 us and one (+0.1 FS) stops at BOK's edge; op_direct = 1 in wake and mod_sine at tt (`signoff sim`) and in every agree case run | scratch decks and `signoff sim`, 2026-12-26 |
 | G1: one power-down start would remove the power-up reset test | wake's supply-ramp case, unchanged; four starts of it compared at tt | READY rises at 56.6425 us in every start; the highest READY level before the count ends reads 25.69 mV with ngspice's fallback against 25.70 mV before the nodesets (`signoff sim` of wake at tt: ramp_ready_early_mv 25.69, ramp_ready_us 56.64) | `signoff sim` of wake, scratch decks, 2026-12-26 |
-| G2: a loosened setting in [spice] reaches every bench | tests/test_pd_start.py (no option in a whole-circuit deck) | [spice] unchanged; no deck sets an option of its own | `make test` |
+| G2: a loosened setting in [spice] reaches every bench | tests/test_pd_start.py (no option card in any deck; the looser control of the converting clocks only in agree's decks and mod_sine, after READY and the 15th CLK rise, with the breakpoint windows of benches/converting_steps.sp); the validation runs of F7 | [spice] unchanged; wake, comp_ramp, the loop benches and bias_start at the sign-off setting throughout | `make test` |
 | G3: fewer flops cannot reach 80 nA on the flow's netlist | wake at ff on the flow's netlist | not done yet | |
 | G4: the power-down order changes every netlist without the CI bound | CI time and the tight-setting comparison on the final netlist | not done yet | |
 | G5: a 5% mismatch bar read from five samples | predicted sigma against the samples' spread | not done yet | |
