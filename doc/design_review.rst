@@ -107,10 +107,12 @@ record").
      - Whole-circuit runs cost 5.2 s of CPU a clock, and CI took 48 to 68 minutes before the extracted
        core, the model and more faults.
      - Process (CI time)
-     - trtol = 20 was 1.31 times faster but flipped a flop, and KLU found no transient operating point,
-       so neither is used; the speed-up is open. comp_ramp runs its searches and passes side by side, and
-       agree and mod_sine end a fixed count of clocks after READY.
-     - wake at tt side by side; the README's time table from the CI run.
+     - trtol = 20 from the start was 1.31 times faster but flipped a flop, and KLU found no transient
+       operating point, so neither is used. comp_ramp runs its searches and passes side by side, and
+       agree and mod_sine end a fixed count of clocks after READY; their converting clocks now run at a
+       looser step control with the step held short over each clock edge (F7).
+     - wake at tt side by side; the README's time table from the clean-clone CI run of 4258b78 (71
+       minutes, exit 0).
    * - D3
      - 160 nA in power-down at ff_1v32_70c, over the 100 nA limit: the sequencer clocked in power-down and
        leaking, clkgen's 40 nA; the 10 us window held 1.28 clocks.
@@ -204,18 +206,22 @@ record").
        a whole-circuit clock costs 10.2 s of CPU and 760 time points.
      - Process (CI time)
      - Measured on a 31-clock whole-circuit deck: device evaluation is 86% of the CPU, and 85% of the
-       accepted points fall in the 60 ns after each CLK edge. Every looser step control tried, on the
-       whole run or on the converting clocks alone, and KLU too, stopped a run or let a sequencer flop
-       fall into its other state, so none is used. Five runs at a time kept agree's runs within their
-       60 minutes but took the landing's CI run of cb77270 past its 120 (the spec check alone 109
-       minutes), so sign-off runs one run a core again. integ1's extraction with its parallel fingers
-       merged cost 0.85 of the CPU but is not the same circuit to the kit's model (OTA1's unity-gain
-       frequency 0.9% higher), and is not kept. The 75-minute aim and the half time limits are not met
-       (open, ci-speed).
-     - The trials in the design failures; the README's time table, with CPU and points a clock for
-       wake and mod_sine from the clean-clone CI run of 675818b (134 minutes on this machine, exit 1:
-       agree's eight runs stopped at their 60-minute limit), and for agree's tt case from a scratch
-       copy alone on the machine and a run by hand.
+       accepted points fall in the 60 ns after each CLK edge. A looser step control alone, on the whole
+       run or on the converting clocks, and KLU too, stopped runs with one long step across a clock
+       edge's chain of events or let a sequencer flop fall into its other state (so did the sequencer's
+       clock stopped after READY with reltol 3e-4). Kept: agree's decks and mod_sine run their
+       converting clocks from the 15th CLK rise at reltol 1e-3 and trtol 20, with breakpoints every 3 ns
+       over the 60 ns after each CLK edge (benches/converting_steps.sp) holding the step there to at
+       most 1.6 ns: 0.49 of a case's points and CPU; wake and every other bench keep the sign-off
+       setting. Sign-off runs one run a core. Not kept: five runs at a time (the landing's CI run of
+       cb77270 past its 120 minutes), integ1's extraction with merged fingers (not the same circuit to
+       the kit's model).
+     - Sixteen agree cases and mod_sine at the looser control against the sign-off setting: every case
+       ran, READY on the same clock edge, dc_err within 0.083 %FS, mod_sine's track error 0.093 against
+       0.097 %FS (design failures, "CI time: the converting clocks at a looser step control"). The
+       clean-clone CI run of 4258b78 on this machine: 71 minutes, exit 0, every bench within half of its
+       time limit (agree's longest run 29.3 of 60 minutes), CPU and points a clock for each whole-circuit
+       bench in the README's time table; before it, that of 675818b took 134 minutes, exit 1.
    * - F8
      - Standard errors at four passes overstate their confidence.
      - Process (comparator figures)

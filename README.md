@@ -26,23 +26,21 @@ signoff/integ1.toml`: no DRC violation, LVS match with 91 devices and 27 ports, 
 area 107,490 um2); the other cells are their schematics (leaf netlists from xschem, estimated wire
 loads). Every node carries 5 fF and 1 TOhm to ground (design failures). Every whole-circuit deck but
 wake's supply-ramp case starts from one power-down operating point (benches/pd_start.sp, `make
-pd-start`). The figures come from the CI run on a clean clone of commit 675818b on this machine
-(2026-12-26, `.ci/run`, logs under build/signoff/pewmod/spec/BENCH/CORNER/), which exited 1 because
-agree's runs were stopped at their 60-minute limit, unless the row names another run; agree's rows are
-from the CI run on a clean clone of c35b0c8 (2026-12-26), before the power-down start, and at the
-three corners the same to their printed digits with the power-down start (DC error: the sign-off
-setting's cases in the CI-time trials, agree's decks in scratch folders; model agreement at tt, 0.000 /
-0.096 %FS: a run of `python3 -m pewmod.agree` by hand; 2026-12-26); the landing's CI run of cb77270 measured and met them (its printed record
-gives no figures). The model's figures are on
+pd-start`). agree's and mod_sine's converting clocks run from the 15th CLK rise at a looser step control
+with the step held short over each clock edge (benches/converting_steps.sp), validated case by case
+against the sign-off setting (design failures, "CI time: the converting clocks at a looser step
+control"); every other run is at the sign-off setting throughout. The figures come from the CI run on a
+clean clone of commit 4258b78 on this machine (2026-12-27 07:07 UTC, `.ci/run`, 71 minutes, exit 0;
+logs under build/signoff/pewmod/spec/BENCH/CORNER/), unless the row names another run. The model's figures are on
 parameters characterised from the transistors at the same corner and mismatch sample. "open" means the
 row stands in signoff/pending with its reason; "stopped" means ngspice stopped that run with 'timestep
 too small' (design failures).
 
 | row (limit) | bench | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c | status |
 |---|---|---|---|---|---|
-| function_typical, track error (<= 2 %FS) | mod_sine | 0.097 %FS | | | met |
-| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.108 / 0.105 %FS | 0.072 / 0.021 %FS | 0.107 / 0.109 %FS | met (c35b0c8, cb77270); no value in the run of 675818b here: time-out |
-| function_corners on five mismatch samples at tt | agree | worst 0.443 / 0.440 %FS (sample 2; c35b0c8) | | | met (no row of its own) |
+| function_typical, track error (<= 2 %FS) | mod_sine | 0.093 %FS | | | met |
+| function_corners, DC error at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.105 / 0.022 %FS | 0.083 / 0.032 %FS | 0.041 / 0.107 %FS | met |
+| function_corners on five mismatch samples at tt | agree | worst 0.441 / 0.461 %FS (sample 2) | | | met (no row of its own) |
 | power (<= 8 uW, tt) | wake | 3.94 uW | 2.49 uW | 6.67 uW | met |
 | pd_current (<= 100 nA, ff) | wake | 4.77 nA | 0.80 nA | 112.1 nA | open: over the limit at ff after four attempts (sequencer 86.0 nA) |
 | wakeup, measured / worst clock phase (<= 100 us) | wake | 52.27 / 63.73 us | 52.27 / 67.29 us | 52.27 / 61.07 us | met |
@@ -58,8 +56,8 @@ too small' (design failures).
 | comp_shift (<= 1 mV), ten passes | comp_ramp | 0.036 +- 0.025 mV | stopped | 0.019 +- 0.031 mV | open: the ss run stops |
 | comp rows under mismatch, five samples at tt, four passes | comp_ramp | samples 1, 2, 3 and 5: sigma 0.153 to 0.224 mV, shift 0.022 to 0.035 mV; sample 4 stopped | | | open: sample 4's search stops |
 | sndr, -3 dBFS 119 Hz sine, 2^16 decisions (>= 72 dB), model on the corner's characterised parameters | model_sndr | 80.49 dB | 80.73 dB | 79.60 dB | met |
-| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.000 / 0.096 %FS | 0.000 / 0.048 %FS | 0.048 / 0.048 %FS | met (c35b0c8, cb77270); no value in the run of 675818b here: time-out |
-| model_agreement_mismatch, five samples at tt (<= 2 %FS) | agree | 0.000 to 0.337 %FS (worst sample 2; c35b0c8) | | | met (c35b0c8, cb77270); no value in the run of 675818b here: time-out |
+| model_agreement, transistors against the model at +0.4 / -0.4 FS (<= 2 %FS) | agree | 0.000 / 0.000 %FS | 0.000 / 0.048 %FS | 0.096 / 0.048 %FS | met |
+| model_agreement_mismatch, five samples at tt (<= 2 %FS) | agree | 0.000 to 0.337 %FS (worst sample 2) | | | met |
 | sndr_stretch (>= 80 dB; stretch) | model_sndr | 80.49 dB | 80.73 dB | 79.60 dB | missed at ff by 0.4 dB (stretch) |
 | logic_bench, failed checks (0) | logic_bench | 0 of 72,816 (36,408 on the sequencer, 36,408 on the model) | | | met (sequencer RTL and the whole model in Icarus, no corner) |
 | logic_reset, unknown outputs after reset (0) | logic_bench | 0 (0 on each) | | | met |
@@ -77,16 +75,17 @@ comparator 5.4, integ2 3.1 and the bias 1.4 nA (integ1 7.6 nA in this run); RST 
 181 MHz (t_int 2.76 ns) at tt and 0.228 mV (t_int 1.42 ns) at ff, and the recovered sigma reads 1.03
 (rising) and 0.98 (falling) of the injected one at tt; its thresholds after a 0 and after a 1 agree
 within one search step (15 uV). At -3 dBFS on transistors, with the tone starting at 2 us from the
-power-down start, v1 peaks at 213.6 mV and v2 at 172.4 mV differential at tt (181.5 and 117.4 mV in the
-CI run of c35b0c8, whose tone ran from t = 0; 181.5 and 118.3 mV at ss_1v08_0c in a `signoff sim` of
+power-down start, v1 peaks at 213.7 mV and v2 at 175.5 mV differential at tt (213.6 and 172.4 mV at the
+sign-off setting throughout, CI run of 675818b; 181.5 and 117.4 mV in the CI run of c35b0c8, whose tone
+ran from t = 0; 181.5 and 118.3 mV at ss_1v08_0c in a `signoff sim` of
 mod_sine there before the power-down start, 2026-12-26, not rerun); the
 OTA output range (gain down 6 dB) is 576 mV at tt and 496 mV at ss. The six crossings of supply,
 temperature and passives are in the crossings record, with 5 fF per node (2026-12-26): the loop benches,
 bias start-up and wake met their rows at every crossing but one, where wake repeats the ff power-down
 miss; comp_ramp met its rows at three crossings and stopped in ngspice at the other three.
 
-Planted faults, each entered in its configuration, in the CI run of 675818b here (the same figures as
-in the CI run of c35b0c8): the bias
+Planted faults, each entered in its configuration, in the same CI run (the same figures as in the CI
+runs of 675818b and c35b0c8): the bias
 start-up current steered into the PMOS gates (tests/faults/bias_startup_to_pg.patch; iref_ratio 4.8e-6 at
 ss, caught by bias_startup); an open unit of integ1's Ci array in the layout script
 (tests/faults/integ1_open_ci_unit.patch; caught by integ1's LVS: 9 cap_cmim against 8); the sequencer's
@@ -142,35 +141,33 @@ clock-tree leaves (0.1165 ns at the fast corner).
 
 ### Simulation time
 
-Time of each run in the CI run on a clean clone of commit 675818b on this machine (started 2026-12-26
-23:04 UTC, 134 minutes, exit 1; one thread an ngspice run; sign-off starts one run a core, up to eight
-at once, in the order of the specification's rows; agree runs its two cases and the characterisation
-side by side, and comp_ramp up to five ngspice runs side by side, so the cores were shared by more
-threads than they hold for most of the run). Wall time is from the run folders' file times and the CI
-log; "CPU" is ngspice's own "analysis time", which under sharing is the wall time of a shared core, so
-the points a clock are the figure to compare between runs.
+Time of each run in the CI run on a clean clone of commit 4258b78 on this machine (started 2026-12-27
+07:07 UTC, 71 minutes, exit 0: the pewmod spec check 3,624 s, its planted faults 492 s; one thread an
+ngspice run; sign-off starts one run a core, up to eight at once, in the order of the specification's
+rows; agree runs its two cases and the characterisation side by side, and comp_ramp up to five ngspice
+runs side by side, so the cores were shared by more threads than they hold for most of the run). Wall
+time is from the run folders' file times, counted from the start of `.ci/run`; "CPU" is ngspice's own
+"analysis time", which under sharing is the wall time of a shared core, so the points a clock are the
+figure to compare between runs. Half of each bench's time limit is 30 minutes for agree, wake,
+mod_sine and comp_ramp (60-minute limits) and 15 for the others (sign-off's default of 30).
 
-| bench | clocks simulated | time per run | CPU and time points a clock |
+| bench | clocks simulated | time per run (wall) | CPU and time points a clock |
 |---|---|---|---|
-| model_sndr (characterisation, then the model) | 2^16 of the model's | 10.6 to 12.9 minutes of wall time at the start, beside agree's runs | |
-| agree (two cases and the characterisation side by side, per corner and sample) | about 137 each (to 130 clocks after READY) | all eight stopped by sign-off at their 60-minute limit, each case at about 27 CPU-minutes (ps, at 59 minutes) and short of its end; a case takes about 23 CPU-minutes alone on the machine, more at full load | not printed (stopped). tt +0.4 FS alone on the machine (scratch copy, 20 clocks): 9.8 s and 753 points a converting clock, 13 s and 705 points a clock to READY; `python3 -m pewmod.agree` at tt by hand (both cases and the characterisation side by side, 2026-12-26): about 14.5 s and 761 points a clock |
-| mod_sine (tt only) | 144 (136 clocks after READY) | 38.1 minutes of wall time, started at 87.4 minutes, alone for its last 30 | 15.8 s and 754 points (108,767 in all) |
-| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case) | about 50 | 33.0 to 34.3 minutes of wall time, three corners side by side with comp_ramp | 31.8 to 33.9 s and 722 to 755 points (36,565 to 38,212 in all) |
-| comp_ramp (comparator and clkgen only; the .noise point and the first search, the two other searches, then the passes in up to five runs side by side) | about 1,100 at a corner, 480 on a mismatch sample | 14.6 to 17.5 minutes of wall time at a corner, 7.8 to 12.5 on a mismatch sample that finished | |
-| ota1_loop, ota2_loop | 8 plus AC | 1.4 to 2.2 minutes of wall time | |
+| model_sndr (characterisation, then the model) | 2^16 of the model's | 7.9 to 9.0 minutes, from 2.6 | |
+| agree (two cases and the characterisation side by side, per corner and sample) | about 138 each (to 130 clocks after READY; from the 15th CLK rise at the looser control) | 29.1 to 29.3 minutes for the three corners and samples 1 and 2 (from 2.6), 25.9 to 26.4 for samples 3 to 5 (from 10.5 to 11.6) | 11.1 to 12.8 s and 369 to 380 points a clock over the whole case; 349 to 364 points a converting clock (at the sign-off setting throughout, about 753) |
+| mod_sine (tt only) | 144 (136 clocks after READY; the looser control from the 15th CLK rise) | 15.4 minutes, from 47.5 | 6.4 s and 371 points (53,485 in all; 754 at the sign-off setting throughout, CI run of 675818b) |
+| wake (power-down, wake-up, 33 converting clocks, VDD-ramp case; the sign-off setting throughout) | about 50 | 22.1 to 23.0 minutes, from 31.6, three corners side by side with comp_ramp | 22.1 to 23.1 s and 722 to 755 points (36,565 to 38,212 in all) |
+| comp_ramp (comparator and clkgen only; the .noise point and the first search, the two other searches, then the passes in up to five runs side by side) | about 1,100 at a corner, 480 on a mismatch sample | 11.9 to 12.6 minutes at a corner (ss stopped, as before), 5.0 to 9.1 on a mismatch sample that finished | |
+| ota1_loop, ota2_loop | 8 plus AC | 0.9 to 2.0 minutes | |
 | bias_start | none | seconds | |
 | logic_bench (Icarus, 116 cases on the sequencer, then on the model) | about 1,580 of the sequencer's clock, each | about a second | |
-| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 1.9 minutes of wall time | |
-| the four planted faults | as their rows' benches | 8.5 minutes in all | |
+| logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 1.5 minutes | |
+| the four planted faults | as their rows' benches | 8.2 minutes in all | |
 
-On this machine the whole `.ci/run` took 134 minutes and failed: agree's sixteen cases need more than
-27 CPU-minutes each here at full load, so eight runs side by side on eight cores do not finish within
-their 60 minutes, and the rows model_agreement, model_agreement_mismatch and function_corners gave no
-value (the spec check 7,381 s, the faults 511 s). The landing's CI run of cb77270 (five runs at a time)
-finished the spec check in 6,543 s with every agree run within its limit but did not finish within its
-120 minutes; the clean-clone CI runs of c35b0c8 at one run a core took 94.2 and 108 minutes on faster
-machines (agree's runs 44 to 48 minutes in the first). The 75-minute aim and the half time limits are
-not met on any machine seen (open, ci-speed; design failures, "CI time").
+Every bench ran within half of its time limit, agree's longest run at 29.3 of its 60 minutes, so the
+margin there is small; mod_sine, the last long run to start, ended at 62.9 minutes. Before the looser
+control of the converting clocks, the clean-clone CI run of 675818b on this machine took 134 minutes and
+exited 1 with all eight agree runs stopped at their 60-minute limit (design failures, "CI time").
 
 ## Using it
 

@@ -53,20 +53,20 @@ best-case resistors and capacitors).
 Each figure names its source: "model" is the real-number model on the parameters characterised from the
 transistors at that corner, "transistors" the whole circuit in ngspice with integ1 from its drawn and
 extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads.
-The runs are the CI run on a clean clone of commit 675818b (2026-12-26), with 5 fF and 1 TOhm on every
-node of the transistor netlists and every whole-circuit run started from one power-down operating point;
-the DC-error and model-agreement rows are from the CI run on a clean clone of c35b0c8 (2026-12-26), since
-agree's runs in the later run were stopped at their 60-minute limit on a slower machine (at the three
-corners the DC error with the power-down start reads the same to its printed digits, runs by hand of
-2026-12-26). "stopped" marks a run that ngspice ended with 'timestep too small' (see
+The runs are the CI run on a clean clone of commit 4258b78 (2026-12-27, 71 minutes, exit 0), with 5 fF
+and 1 TOhm on every node of the transistor netlists and every whole-circuit run started from one
+power-down operating point; the DC-error, model-agreement and track-error runs simulate their converting
+clocks from the 15th CLK rise at a looser step control with the step held short over each clock edge,
+validated against the sign-off setting (DC error within 0.083 %FS at the three corners and five
+samples, track error 0.093 against 0.097 %FS; design failures). "stopped" marks a run that ngspice ended with 'timestep too small' (see
 the design failures); such a row is open.
 
 | parameter | limit | source | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | SNDR, -3 dBFS, 119 Hz, 500 Hz band | >= 72 dB | model | 80.5 dB | 80.7 dB | 79.6 dB | met |
-| DC error at +0.4 / -0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | 0.108 / 0.105 %FS | 0.072 / 0.021 %FS | 0.107 / 0.109 %FS | met |
-| agreement with the model at +0.4 / -0.4 FS | <= 2 %FS | transistors and model | 0.000 / 0.096 %FS | 0.000 / 0.048 %FS | 0.048 / 0.048 %FS | met |
-| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.097 %FS | | | met (tt only) |
+| DC error at +0.4 / -0.4 FS, 128 decisions after READY | <= 2 %FS | transistors | 0.105 / 0.022 %FS | 0.083 / 0.032 %FS | 0.041 / 0.107 %FS | met |
+| agreement with the model at +0.4 / -0.4 FS | <= 2 %FS | transistors and model | 0.000 / 0.000 %FS | 0.000 / 0.048 %FS | 0.096 / 0.048 %FS | met |
+| track error, -3 dBFS 250 Hz sine | <= 2 %FS | transistors | 0.093 %FS | | | met (tt only) |
 | agreement with the model, five mismatch samples at tt | <= 2 %FS | transistors and model | 0.000 to 0.337 %FS | | | met |
 | supply power while converting | <= 8 uW (tt) | transistors | 3.94 uW | 2.49 uW | 6.67 uW | met |
 | power-down current, CLK running | <= 100 nA (ff) | transistors | 4.77 nA | 0.80 nA | 112.1 nA | missed at ff |
@@ -84,7 +84,7 @@ the design failures); such a row is open.
 Stretch rows: the model's SNDR reaches 80 dB at tt and ss (80.5 and 80.7 dB) and misses it at ff by
 0.4 dB (79.6 dB); the power-down current at tt is 4.77 nA against the 10 nA stretch row.
 
-On five mismatch samples at tt the DC error stays within 0.443 %FS and the transistors agree with the
+On five mismatch samples at tt the DC error stays within 0.461 %FS and the transistors agree with the
 model within 0.337 %FS (same CI run). The comparator's sigma is 0.153 to 0.224 mV with a shift of at
 most 0.035 mV on samples 1, 2, 3 and 5; on sample 4 a search run stopped in ngspice (open). With 3 fF per
 node the model's SNDR on the same five samples' parameters was 79.45 to 81.00 dB (`signoff sim` of

@@ -667,3 +667,8 @@ the weighted mean. mod_sine at tt with the same control (`signoff sim`, 2026-12-
 the whole run against 754. Kept: the looser control with the breakpoints in agree's decks and mod_sine
 from the 15th CLK rise; wake, whose figures are read before READY and over its few converting clocks,
 and every other bench keep the sign-off setting throughout.
+Result: the clean-clone CI run of 4258b78 on this machine (2026-12-27, empty HOME, one run a core) took
+71 minutes and exited 0; every agree case printed the same time points and figures as its validation run
+(the committed decks differ from the scratch ones only in names), agree's runs took 25.9 to 29.3 of their
+60 minutes, wake 22.1 to 23.0 and mod_sine 15.4, and the spec check 3,624 s against 7,381 s before. The
+margin is thin: agree's longest run is within 0.7 minutes of half its limit.
