@@ -255,14 +255,19 @@ def test_converting_steps_touch_nothing_of_the_macro():
 @pytest.mark.parametrize("name", sorted(LOOSENED))
 def test_converting_steps_cover_each_clock_edge_after_the_latest_wake_up(name):
     """Corners at most 3 ns apart over the 57 ns after every CLK edge from tloose, and tloose after the
-    specification's longest wake-up (100 us from PD's fall), on a CLK rise."""
+    specification's longest wake-up (100 us from PD's fall), on a rise of the deck's own CLK source."""
     deck = whole_circuit_decks()[name]
     steps = STEPS.read_text()
     # the include's parameters evaluated with the deck's own
     _, scope = sources(deck + "\n" + steps, 1.2)
     tclk, tloose = scope["tclk"], scope["tloose"]
     assert tloose > scope["tpd"] + 100e-6
-    assert ((tloose - tclk / 4) / tclk) == pytest.approx(round((tloose - tclk / 4) / tclk), abs=1e-9)
+    # the CLK source's rises and falls, half a period apart, so that windows of period tclk/2 meet both
+    clock = re.search(r"(?im)^vclk\s+\S+\s+\S+\s+pulse\s*\((.*)\)", control_free(deck))
+    _, _, delay, rise, _, width, period = [number(word, scope) for word in
+                                           re.findall(r"\{[^}]*\}|[^\s{}]+", clock[1])]
+    assert period == pytest.approx(tclk) and rise + width == pytest.approx(tclk / 2)
+    assert ((tloose - delay) / tclk) == pytest.approx(round((tloose - delay) / tclk), abs=1e-9)
     corners = []
     for line in control_free(steps).split("\n"):
         shape = re.search(r"(?i)pulse\s*\((.*)\)", line)
