@@ -164,8 +164,10 @@ mod_sine and comp_ramp (60-minute limits) and 15 for the others (sign-off's defa
 | logic_flow (stock flow, two threads, then two timing runs and the checks) | none | 1.5 minutes | |
 | the four planted faults | as their rows' benches | 8.2 minutes in all | |
 
-Every bench ran within half of its time limit, agree's longest run at 29.3 of its 60 minutes, so the
-margin there is small; mod_sine, the last long run to start, ended at 62.9 minutes. Before the looser
+A second clean-clone CI run, of f505d49 (a test change only; 2026-12-27 08:24 UTC), took 68 minutes,
+exit 0, with the same figures in every row and agree's runs at 26.0 to 28.2 minutes.
+Every bench ran within half of its time limit, agree's longest run at 29.3 of its 60 minutes in the
+first run, so the margin there is small; mod_sine, the last long run to start, ended at 62.9 minutes. Before the looser
 control of the converting clocks, the clean-clone CI run of 675818b on this machine took 134 minutes and
 exited 1 with all eight agree runs stopped at their 60-minute limit (design failures, "CI time").
 
