@@ -254,7 +254,7 @@ of 2^16 decisions takes 6 to 9 s of one core, and the characterisation before it
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C |
 | CLK | input | 128 kHz, CMOS levels, any phase to PD |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous; held high until VDD is within its operating range |
 | INP, INN | input | differential input, common mode VCM, +-0.6 V differential full scale |
 | REFP, REFN | input | reference, REFP - REFN = 0.6 V, centred on VCM |
 | VCM | input | common mode, (REFP + REFN)/2 |

@@ -21,7 +21,7 @@ StrongARM comparator with an SR latch, and a beta-multiplier with an rppd resist
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | input | 128 kHz, CMOS levels, any phase against PD |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous; held high until VDD is within its operating range |
 | INP, INN | input | differential input, common mode at VCM, full scale +-0.6 V differential |
 | REFP, REFN | input | reference, REFP - REFN = 0.6 V, centred on VCM |
 | VCM | input | common mode, (REFP + REFN)/2 |
@@ -122,8 +122,10 @@ comparator rests in reset, and BS and READY are low. When PD falls, EN rises at 
 starts. The sequencer's flops stay reset until the bias reports BOK, 6 to 13 us later. From BOK on, a
 two-flop synchroniser on CLK, three clocks of integrator reset (RST) and one more clock bring READY up,
 six CLK rises after BOK. The first decision after READY comes from integrators that have run one clock
-since the reset. PD high returns READY low and RST high at once. A supply ramp with PD low keeps READY
-low until the same counted wake-up after BOK has ended.
+since the reset. PD high returns READY low and RST high at once. BOK can rise while VDD is still well
+below 1.08 V, so PD must be held high until VDD is within its operating range. With PD low during a slow
+supply ramp, READY rises before the supply is in range, with the bias and the output common mode not yet
+settled.
 
 ![wake-up on transistors](wake_tt.png)
 
