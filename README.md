@@ -166,10 +166,16 @@ mod_sine and comp_ramp (60-minute limits) and 15 for the others (sign-off's defa
 
 A second clean-clone CI run, of f505d49 (a test change only; 2026-12-27 08:24 UTC), took 68 minutes,
 exit 0, with the same figures in every row and agree's runs at 26.0 to 28.2 minutes.
-Every bench ran within half of its time limit, agree's longest run at 29.3 of its 60 minutes in the
+In these two runs every bench ran within half of its time limit, agree's longest run at 29.3 of its 60 minutes in the
 first run, so the margin there is small; mod_sine, the last long run to start, ended at 62.9 minutes. Before the looser
 control of the converting clocks, the clean-clone CI run of 675818b on this machine took 134 minutes and
 exited 1 with all eight agree runs stopped at their 60-minute limit (design failures, "CI time").
+A third clean-clone CI run with that control, of 7f5793f (documents only; 2026-12-27 18:25 UTC, empty HOME), ran on a machine with about
+half the speed a core (mod_sine's same 53,485 time points took 12.4 s of CPU a clock against 6.4 s) and
+took 131 minutes, exit 0, with the same figures in every row: agree's runs 41 to 45 minutes, wake 47 to
+50, mod_sine 30 and comp_ramp up to 30 of their 60, the spec check 6,740 s and the faults 897 s. On such
+a machine every long bench is over half its limit and the whole run over a landing's 120 minutes (open,
+ci-speed).
 
 ## Using it
 

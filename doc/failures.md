@@ -672,3 +672,12 @@ Result: the clean-clone CI run of 4258b78 on this machine (2026-12-27, empty HOM
 (the committed decks differ from the scratch ones only in names), agree's runs took 25.9 to 29.3 of their
 60 minutes, wake 22.1 to 23.0 and mod_sine 15.4, and the spec check 3,624 s against 7,381 s before. The
 margin is thin: agree's longest run is within 0.7 minutes of half its limit.
+
+## CI time: a machine half as fast
+The clean-clone CI run of 7f5793f (2026-12-27, empty HOME, one run a core; a change to documents only)
+took 131 minutes and exited 0, with every row's figure as in the runs of 4258b78 and f505d49 (71 and 68
+minutes). Cause: the machine, not the design. Every deck ran the same time points (mod_sine 53,485,
+371 a clock) at about twice the CPU a point (mod_sine 12.4 s a clock against 6.4 s, agree 17.7 to 19.8 s
+against 11.1 to 12.8 s), so agree's runs took 41 to 45 of their 60 minutes, wake 47 to 50 and mod_sine
+30, and the spec check 6,740 s against 3,624 s. Not fixed: on such a machine the run does not fit a
+landing's 120 minutes, and the margin needs a cheaper whole-circuit clock (open, ci-speed).

@@ -14,7 +14,7 @@ build/signoff/pewmod/spec/BENCH/CORNER/.
 | R4: loop benches have no true operating point | ota1_loop and ota2_loop tie SUMP, SUMN and CMC through 1 GOhm to the switched transient's values, print both operating points, redo a held point that is more than 10 mV off with clkgen's held latch started, and stop if it stays off | the held points agree with the transient at every sign-off corner without the restart; at the crossing ss_1v32_0c the restart mended a false point (outputs at VDD, CMC at -0.85 V; design failures). The transient's own start and the output-range sweep's first point still come from ngspice's fallback at some corners (signoff notes it) | ota1_loop, ota2_loop at three corners, CI run of 2026-12-25; `make crossings`, 2026-12-25 |
 | R5: no reset for seq at power-up | wake's second case ramps VDD over 20 us with PD low | READY stays below 25 mV (tt), 36 mV (ss) and 37 mV (ff) until it rises 56.6 us (tt), 64.5 us (ss) and 48.8 us (ff) into the ramp, after BOK and the counted clocks | wake at three corners, CI run of 2026-12-25 |
 | R6: mod_sine reference misaligned | tests/test_bitstream.py and tests/test_mod_sine_post.py (pytest) | the ideal-loop bitstream gives 0.13 to 0.18 %FS at 250 Hz, a one-clock slip more than three times that, inverted bits over 20 %FS; garbled, short and missing records fail | `make test` |
-| R7: no CI time budget | each whole-circuit bench prints or logs its CPU time and points a clock; the README keeps a time table | met: the clean-clone CI run of 4258b78 took 71 minutes on 8 cores of this machine with every bench within half of its time limit (agree's longest run 29.3 of 60 minutes; mod_sine 6.4 s and 371 points a clock at tt); before it 75.2 to 134 minutes (2026-12-25 to 2026-12-26) | CI runs on a clean clone of 2026-12-25 to 2026-12-27 (last 4258b78) |
+| R7: no CI time budget | each whole-circuit bench prints or logs its CPU time and points a clock; the README keeps a time table | met on one machine: the clean-clone CI run of 4258b78 took 71 minutes on its 8 cores with every bench within half of its time limit (agree's longest run 29.3 of 60 minutes; mod_sine 6.4 s and 371 points a clock at tt); before it 75.2 to 134 minutes (2026-12-25 to 2026-12-26). Open again on a machine with half the speed a core: 131 minutes, exit 0, agree 41 to 45 and wake 47 to 50 of their 60 minutes (ci-speed) | CI runs on a clean clone of 2026-12-25 to 2026-12-27 (last 7f5793f) |
 | C1: wake-up budget leaves out the BOK delay | wake prints wakeup_us as measured and for the worst clock phase (BOK delay plus seven clocks) | 52.3 and 63.7 us at tt, 52.3 and 67.3 us at ss, 52.3 and 61.1 us at ff; BOK comes 9.0 us (tt), 12.6 us (ss) and 6.4 us (ff) after PD falls; N_RST is 3 | wake, CI run of 2026-12-26 (c35b0c8, 5 fF per node) |
 | C2: shorting Ci in reset starves a PMOS input pair | wake prints cm_err_mv at READY | not applicable to this design (NMOS pair, summing nodes at VCM); the output common mode is 0.8 mV (tt), 6.5 mV (ss) and 1.6 mV (ff) from final at READY | wake, CI run of 2026-12-26 (c35b0c8) |
 | C3: a fallback power header shorts REFP to REFN | wake prints the power-down currents into REFP, REFN, VCM and the input | no header is used; in power-down the reference draws 2.4 pA, VCM 81 pA and the input 1.1 pA at tt | wake tt_1v20_27c, CI run of 2026-12-25 |
